@@ -1,0 +1,67 @@
+# kompensation-adc build
+
+SHELL := /bin/bash
+.SHELLFLAGS := -e -o pipefail -c
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/adc.toml
+CORNERS := tt,ss_1v71_m40C,ff_1v89_85C
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := cap_dac rdac comparator bias
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+export TMPDIR ?= /tmp
+
+.PHONY: all netlists logic typ corners mismatch test pytest signoff layout linearity datasheet clean
+
+all: netlists logic
+
+# Leaf schematics
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p $(@D) "$$HOME/.xschem"
+	@echo "netlisting $<"
+	@rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "error: $@ holds no subcircuit $*"; rm -f $@; exit 1; }
+
+# SAR logic
+logic: build/sar_logic.spice
+
+build/sar_logic.spice: rtl/sar_logic.sv flow/synth.tcl flow/spice_netlist.py
+	@mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -c flow/synth.tcl
+	$(PYTHON) flow/spice_netlist.py build/logic/sar_logic.json sar_logic $@
+
+# Typical conversion
+typ: all
+	$(SIGNOFF) sim $(CONFIG) adc_dc --corner tt
+
+# Every corner, no mismatch
+corners: all
+	$(SIGNOFF) sim $(CONFIG) adc_dc comparator_delay sampling --corner $(CORNERS)
+	$(SIGNOFF) sim $(CONFIG) comparator_offset --corner $(CORNERS) --samples 0
+
+# Fixed-seed mismatch of the whole converter
+mismatch: all
+	$(SIGNOFF) sim $(CONFIG) adc_dc --corner $(CORNERS) --samples 10
+
+# Tests and sign-off
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config; \
+	done
+
+# Parts not built yet
+layout linearity datasheet:
+	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+clean:
+	rm -rf build

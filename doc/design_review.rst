@@ -1,0 +1,81 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan.
+Each finding below has a failing case, a severity, the fix taken or the reason for none, and the
+test or run that covers it. The second table holds cases from a later reading of the plan and the
+specification, each checked by the shortest simulation that would show it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - Switch enables left as "don't care" while sampling. A held code of 252 keeps 31 vref gates on
+       with the input gates, so an input at code 3 reads about 227.
+     - serious
+     - Every vref, vss and sub gate is off whenever sample is 1, reset included. While sample is 0,
+       gnd_en is the inverse of ref_en and sub_en is 1.
+     - adc_dc converts code 3 right after code 252. logic_bench (not built yet) asserts the rules
+       on every cycle, and the logic fault (not planted yet) holds a code during sampling.
+   * - DR-2
+     - A 2/0.15 LVT top-plate gate. pfet_01v8_lvt has no model below L = 0.35 um, and the 0.15 um
+       NMOS restores the top plate with a 6.4 ns time constant at the slow corner.
+     - serious
+     - Equal nfet_01v8_lvt and pfet_01v8_lvt of about 6 um / 0.5 um.
+     - sampling prints top_restore_tau_ns at every corner.
+   * - DR-3
+     - The offset budget did not close at 3 sigma against the 1.5 LSB code-error row.
+     - serious
+     - Design sigma 1.0 mV (input pair of about 45 um2 a device) and at most 0.7 mV systematic.
+     - comparator_offset without mismatch at every corner gives the systematic offset, and with
+       40 draws at tt the sigma. make mismatch runs adc_dc on 10 seeds a corner.
+   * - DR-4
+     - The CI time budget left out the planted faults, which rerun their rows at every corner.
+     - serious
+     - Faults aim at rows of a few runs or at own tests.
+     - The wall time of .ci/run on a fresh clone is recorded with each landing.
+   * - DR-5
+     - A model draw could not finish in 15 s with its own switch-error bench.
+     - serious
+     - One ngspice deck a draw (.ac, .op, .noise and one short transient) and a ramp of at least
+       64 conversions a code.
+     - model_linearity (not built yet).
+   * - DR-6
+     - The preamp had no time to recover from the MSB trial's 200 mV residue before the next
+       strobe.
+     - serious
+     - A recovery budget of 12 ns at the slow corner, met by tail current and small output nodes.
+     - comparator_delay steps each 1 mV input after a full cycle at the opposite 200 mV, at
+       ss_1v71_m40C.
+   * - DR-7
+     - comparator_delay held only 100 mV of opposite history.
+     - minor
+     - 200 mV, merged into DR-6's bench.
+     - comparator_delay.
+   * - DR-8
+     - The SAR logic was budgeted at 35 uW, and about 34 flip-flops need about 47 uW before the
+       clock tree.
+     - minor
+     - 65 uW for the logic.
+     - adc_dc power at tt, with the kit cells simulated from their extracted layouts.
+   * - DR-9
+     - The power figure left out the bench clock.
+     - minor
+     - The converter buffers clk from vdd, and the power figure counts every bench source except
+       the input.
+     - adc_dc power at tt.
+   * - DR-10
+     - The unit capacitor was taken as 32 fF, while the kit gives 34.4 fF at typical and 29.3 to
+       40.2 fF over the capacitor corners.
+     - minor
+     - Budgets use these values, and C_total comes from the netlist.
+     - sampling prints the attenuation at every corner.

@@ -1,0 +1,1 @@
+"""kompensation-adc measurement code: ngspice waveforms, codes, linearity and spectra."""

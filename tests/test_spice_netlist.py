@@ -1,0 +1,67 @@
+# SPICE netlist writer
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "flow" / "spice_netlist.py"
+TINY = ROOT / "tests" / "cases" / "tiny_netlist.json"
+
+
+def run(json_path, top, spice_path):
+    return subprocess.run([sys.executable, str(SCRIPT), str(json_path), top, str(spice_path)],
+                          capture_output=True, text=True)
+
+
+def test_tiny_netlist(tmp_path):
+    spice = tmp_path / "tiny.spice"
+    result = run(TINY, "tiny", spice)
+    assert result.returncode == 0, result.stderr
+
+    # Check the port order and the kit pin order of each cell
+    lines = [line for line in spice.read_text().splitlines() if not line.startswith("*")]
+    assert lines[0] == ".subckt tiny clk d q[1] q[0] VPWR VGND"
+    assert lines[-1] == ".ends tiny"
+    cells = sorted(lines[1:-1])
+    assert cells == [
+        "X0 d VGND VGND VPWR VPWR d_bar sky130_fd_sc_hd__inv_1",
+        "Xhold clk d_bar VPWR VGND VGND VPWR VPWR q[0] sky130_fd_sc_hd__dfrtp_1",
+        "Xlow q[0] VGND VGND VGND VPWR VPWR q[1] sky130_fd_sc_hd__nor2_1",
+    ]
+
+
+def garbled_json(path):
+    path.write_text('{"modules": {"tiny": {"ports": ')
+
+
+def foreign_cell(path):
+    design = json.loads(TINY.read_text())
+    design["modules"]["tiny"]["cells"]["low"]["type"] = "$_NOR_"
+    path.write_text(json.dumps(design))
+
+
+def missing_pin(path):
+    design = json.loads(TINY.read_text())
+    del design["modules"]["tiny"]["cells"]["hold"]["connections"]["RESET_B"]
+    path.write_text(json.dumps(design))
+
+
+@pytest.mark.parametrize("make_input, message", [
+    (None, "cannot read"),
+    (garbled_json, "not valid JSON"),
+    (foreign_cell, "no kit cell"),
+    (missing_pin, "RESET_B"),
+])
+def test_bad_input_fails(tmp_path, make_input, message):
+    source = tmp_path / "bad.json"
+    if make_input:
+        make_input(source)
+    spice = tmp_path / "bad.spice"
+    result = run(source, "tiny", spice)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not spice.exists()
