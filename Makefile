@@ -35,11 +35,12 @@ build/sar_logic.spice: rtl/sar_logic.sv flow/synth.tcl flow/spice_netlist.py
 
 # Typical conversion
 typ: all
-	$(SIGNOFF) sim $(CONFIG) adc_dc --corner tt
+	@status=0; $(SIGNOFF) sim $(CONFIG) adc_dc --corner tt || status=$$?; \
+	  grep '^|' build/signoff/adc.sim.adc_dc/spec/adc_dc/tt/post.log || true; exit $$status
 
 # Every corner, no mismatch
 corners: all
-	$(SIGNOFF) sim $(CONFIG) adc_dc comparator_delay sampling --corner $(CORNERS)
+	$(SIGNOFF) sim $(CONFIG) adc_dc comparator_delay sampling dac_settling --corner $(CORNERS)
 	$(SIGNOFF) sim $(CONFIG) comparator_offset --corner $(CORNERS) --samples 0
 
 # Fixed-seed mismatch of the whole converter

@@ -1,0 +1,103 @@
+# kompensation-adc
+
+kompensation-adc is an 8-bit, 3 MS/s successive-approximation ADC for the column read-out of an
+analog in-memory-compute array on SKY130. Dozens of these converters sit at bitline pitch, so
+each one is small, slow enough to be simple, and matched well enough that its offset does not
+limit the array's accuracy.
+
+The DAC is a capacitor-resistor segmented array. A binary array of 32 cap_mim_m3_1 units (16, 8,
+4, 2 and 1 units) resolves the five MSBs and samples the input on its bottom plates, and a 3-bit
+res_high_po string drives one more unit to give the three LSBs. One conversion takes ten cycles
+of a 30 MHz clock: two to sample and eight bit trials.
+
+```
+            vin (via 1 kohm)  vref   vcm                      ibias
+               |               |      |                         |
+      +--------+---------------+------+---------+          +----+----+
+      |  cap_dac                                |          |  bias   |
+      |  16C 8C 4C 2C 1C  1C(sub)   top switch  |          +----+----+
+      |  bottom-plate TGs            to vcm     |               | vbn
+      +--+------------------+------------+------+               |
+         | sub              | top        |               +------+-------+
+      +--+------+           +------------)-------------->| comparator   |
+      |  rdac   |                        +---- vcm ----->| preamp+latch |
+      | 8R + mux|                                        | + SR latch   |
+      +--+------+                                        +------+-------+
+         | tap_en[7:0]                                          | comp
+      +--+------------------------------------------------------+-------+
+      |  sar_logic (sky130_fd_sc_hd)                                    |
+      |  sample  top_en  ref_en[4:0]  gnd_en[4:0]  sub_en  tap_en[7:0]  |
+      +------------------------------+-----------------------------------+
+                                     | data[7:0], ready
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Running it on a fresh machine
+
+You need the tools of this machine's image on the PATH (ngspice, xschem, Yosys, the SKY130 PDK
+under `PDK_ROOT`) and `signoff`, the project's sign-off command, which is a required tool. The
+two commands are:
+
+| Command | What it does |
+|---|---|
+| `make typ` | Builds the netlists and runs the whole converter on transistors at the typical corner, converting twelve DC levels. It prints the twelve codes, the largest code error and the power. |
+| `make test` | Runs the pytest suite, then `signoff run` on every configuration in signoff/. |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
+every failing item stands on the list of open items in signoff/pending, with its reason.
+`bash .ci/run` installs the Python packages (numpy, scipy and pytest), builds everything from
+source, calls `make test` and prints that list.
+
+Other targets: `make corners` runs adc_dc, comparator_delay and sampling at every corner and
+comparator_offset at every corner without mismatch. `make mismatch` runs adc_dc on ten fixed
+seeds at each corner. `make layout`, `make linearity` and `make datasheet` are not built yet and
+fail with a message.
+
+## Interface
+
+| Port | Direction | Description |
+|---|---|---|
+| vin | in | Input, 0 to 800 mV, driven through 1 kohm |
+| vref | in | 800 mV reference |
+| vcm | in | 0.9 V common-mode voltage for the top plate |
+| clk | in | 30 MHz clock |
+| rst_n | in | Asynchronous reset, active low. The array tracks the input while it is low |
+| ibias | in | 5 uA bias current from a source tied to vdd |
+| data[7:0] | out | Result, valid while ready is high |
+| ready | out | High for one clock cycle at the end of each conversion |
+| vdd, vss | supply | 1.71 to 1.89 V |
+
+## Conversion
+
+The bottom plates of all 32 units sample the input while the top plate is held at vcm. The top
+plate is released at the falling clock edge in the second sampling cycle, half a cycle before the
+bottom plates leave the input, so the sample is taken at the top-plate switch and does not depend
+on the input. During each bit trial the controller drives the five capacitor bits to vref or vss
+and picks a tap of the string for the sub-DAC unit. The comparator compares the top plate with
+vcm while the clock is low, and the next rising edge registers its decision. The edge that ends
+the last trial loads data[7:0] and raises ready for one cycle.
+
+| Cycle | sample | top_en | ref_en[4:0] | gnd_en[4:0] | sub_en | tap |
+|---|---|---|---|---|---|---|
+| S0 | 1 | 1 | 00000 | 00000 | 0 | 0 |
+| S1 | 1 | 1, then 0 at the falling edge | 00000 | 00000 | 0 | 0 |
+| B7 | 0 | 0 | 10000 | 01111 | 1 | 0 |
+| B6 to B3 | 0 | 0 | resolved bits, trial bit set | inverse of ref_en | 1 | 0 |
+| B2 to B0 | 0 | 0 | resolved | inverse of ref_en | 1 | trial code |
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | xschem leaf schematics: cap_dac, rdac, comparator, bias |
+| netlist/ | sar_adc.spice, the converter |
+| rtl/, tb/ | the SAR controller and its self-check |
+| flow/ | synthesis script and the SPICE writer for the synthesised controller |
+| benches/ | ngspice benches |
+| kompensation/ | Python measurement code: raw files, codes, DNL, INL and spectra |
+| tests/ | pytest, with own inputs in tests/cases/ |
+| signoff/ | the sign-off configuration, the copied limits and the list of open items |
+| doc/ | design review and design notes |
