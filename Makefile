@@ -11,12 +11,17 @@ LEAVES := cap_dac rdac comparator bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists logic typ corners mismatch test pytest signoff layout linearity datasheet clean
+.PHONY: all netlists sheets logic typ corners mismatch test pytest signoff layout linearity datasheet clean
 
 all: netlists logic
 
 # Leaf schematics
 netlists: $(NETLISTS)
+
+# The sheets are written from the size tables in cells/draw_*.py
+sheets:
+	$(PYTHON) cells/draw_dac.py
+	$(PYTHON) cells/draw_comparator.py
 
 build/xschem/%.spice: cells/%.sch
 	@mkdir -p $(@D) "$$HOME/.xschem"

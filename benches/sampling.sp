@@ -33,6 +33,7 @@ rin vin_source vin 1k
 
 * enables, each from a kit buffer as from the controller's flip-flops
 * tq stands in for the flip-flops' clock-to-output delay.
+* The pwl sources of the enables are written by benches/enable_waveforms.py.
 * The array holds the far rail (vref below 0.4 V, vss from 0.4 V) in the first cycle of each conversion.
 vsample sample_source 0 pwl(
 + 0 {vdd}

@@ -4,57 +4,58 @@ K {}
 V {}
 S {}
 E {}
-T {capacitor DAC} -400 -600 0 0 0.2 0.2 {}
-C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=top}
-C {devices/iopin.sym} -400 20 0 0 {name=p2 lab=vin}
-C {devices/iopin.sym} -400 40 0 0 {name=p3 lab=vref}
-C {devices/iopin.sym} -400 60 0 0 {name=p4 lab=vcm}
-C {devices/iopin.sym} -400 80 0 0 {name=p5 lab=sub}
-C {devices/ipin.sym} -400 100 0 0 {name=p6 lab=sample}
-C {devices/ipin.sym} -400 120 0 0 {name=p7 lab=top_en}
-C {devices/ipin.sym} -400 140 0 0 {name=p8 lab=ref_en[4]}
-C {devices/ipin.sym} -400 160 0 0 {name=p9 lab=ref_en[3]}
-C {devices/ipin.sym} -400 180 0 0 {name=p10 lab=ref_en[2]}
-C {devices/ipin.sym} -400 200 0 0 {name=p11 lab=ref_en[1]}
-C {devices/ipin.sym} -400 220 0 0 {name=p12 lab=ref_en[0]}
-C {devices/ipin.sym} -400 240 0 0 {name=p13 lab=gnd_en[4]}
-C {devices/ipin.sym} -400 260 0 0 {name=p14 lab=gnd_en[3]}
-C {devices/ipin.sym} -400 280 0 0 {name=p15 lab=gnd_en[2]}
-C {devices/ipin.sym} -400 300 0 0 {name=p16 lab=gnd_en[1]}
-C {devices/ipin.sym} -400 320 0 0 {name=p17 lab=gnd_en[0]}
-C {devices/ipin.sym} -400 340 0 0 {name=p18 lab=sub_en}
-C {devices/iopin.sym} -400 360 0 0 {name=p19 lab=vdd}
-C {devices/iopin.sym} -400 380 0 0 {name=p20 lab=vss}
+T {capacitor DAC} -400 -800 0 0 0.2 0.2 {}
+T {Written by cells/draw_dac.py. Change the sizes there and run make sheets.} -400 -770 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=top}
+C {devices/iopin.sym} -400 -580 0 0 {name=p2 lab=vin}
+C {devices/iopin.sym} -400 -560 0 0 {name=p3 lab=vref}
+C {devices/iopin.sym} -400 -540 0 0 {name=p4 lab=vcm}
+C {devices/iopin.sym} -400 -520 0 0 {name=p5 lab=sub}
+C {devices/ipin.sym} -400 -500 0 0 {name=p6 lab=sample}
+C {devices/ipin.sym} -400 -480 0 0 {name=p7 lab=top_en}
+C {devices/ipin.sym} -400 -460 0 0 {name=p8 lab=ref_en[4]}
+C {devices/ipin.sym} -400 -440 0 0 {name=p9 lab=ref_en[3]}
+C {devices/ipin.sym} -400 -420 0 0 {name=p10 lab=ref_en[2]}
+C {devices/ipin.sym} -400 -400 0 0 {name=p11 lab=ref_en[1]}
+C {devices/ipin.sym} -400 -380 0 0 {name=p12 lab=ref_en[0]}
+C {devices/ipin.sym} -400 -360 0 0 {name=p13 lab=gnd_en[4]}
+C {devices/ipin.sym} -400 -340 0 0 {name=p14 lab=gnd_en[3]}
+C {devices/ipin.sym} -400 -320 0 0 {name=p15 lab=gnd_en[2]}
+C {devices/ipin.sym} -400 -300 0 0 {name=p16 lab=gnd_en[1]}
+C {devices/ipin.sym} -400 -280 0 0 {name=p17 lab=gnd_en[0]}
+C {devices/ipin.sym} -400 -260 0 0 {name=p18 lab=sub_en}
+C {devices/iopin.sym} -400 -240 0 0 {name=p19 lab=vdd}
+C {devices/iopin.sym} -400 -220 0 0 {name=p20 lab=vss}
 T {c0 is the capm plate (first terminal in the PDK's Magic extraction), so every c0 goes on top} 0 -260 0 0 0.2 0.2 {}
+T {4 um x 4 um unit, 34.4 fF, sigma(C)/C 0.11 %} 0 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -150 0 0 {name=C4[15:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -180 0 0 {name=l1 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 0 -120 0 0 {name=l2 sig_type=std_logic lab=bottom4}
-T {16 units, bit 4} 15 -100 0 0 0.2 0.2 {}
+T {16 units, bit 4} 60 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -150 0 0 {name=C3[7:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -180 0 0 {name=l3 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 120 -120 0 0 {name=l4 sig_type=std_logic lab=bottom3}
-T {8 units, bit 3} 135 -100 0 0 0.2 0.2 {}
+T {8 units, bit 3} 180 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -150 0 0 {name=C2[3:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -180 0 0 {name=l5 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 240 -120 0 0 {name=l6 sig_type=std_logic lab=bottom2}
-T {4 units, bit 2} 255 -100 0 0 0.2 0.2 {}
+T {4 units, bit 2} 300 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -150 0 0 {name=C1[1:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -180 0 0 {name=l7 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 360 -120 0 0 {name=l8 sig_type=std_logic lab=bottom1}
-T {2 units, bit 1} 375 -100 0 0 0.2 0.2 {}
+T {2 units, bit 1} 420 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -150 0 0 {name=C0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 480 -180 0 0 {name=l9 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 480 -120 0 0 {name=l10 sig_type=std_logic lab=bottom0}
-T {1 unit, bit 0} 495 -100 0 0 0.2 0.2 {}
+T {1 unit, bit 0} 540 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -150 0 0 {name=C_sub model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -180 0 0 {name=l11 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 600 -120 0 0 {name=l12 sig_type=std_logic lab=bottom_sub}
-T {sub-DAC unit} 615 -100 0 0 0.2 0.2 {}
+T {sub-DAC unit} 660 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -150 0 0 {name=C_dummy[27:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -180 0 0 {name=l13 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 -120 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {dummy ring, 6 x 10 around 4 x 8} 735 -100 0 0 0.2 0.2 {}
-T {4 um x 4 um unit, 34.4 fF, sigma(C)/C 0.11 %} 0 -220 0 0 0.2 0.2 {}
+T {dummy ring, 6 x 10 around 4 x 8} 780 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -150 0 0 {name=MN_top L=0.35 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -180 0 0 {name=l15 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 980 -150 0 0 {name=l16 sig_type=std_logic lab=top_en}
@@ -379,31 +380,31 @@ C {devices/lab_pin.sym} 1520 510 0 0 {name=l267 sig_type=std_logic lab=sub_en_b}
 C {devices/lab_pin.sym} 1480 540 0 0 {name=l268 sig_type=std_logic lab=sub_en}
 C {devices/lab_pin.sym} 1520 570 0 0 {name=l269 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 540 0 0 {name=l270 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 0 1100 0 0 {name=C_wire_top m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 0 1100 0 0 {name=C_wire_top m=1 value=20f}
 C {devices/lab_pin.sym} 0 1070 0 0 {name=l271 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 0 1130 0 0 {name=l272 sig_type=std_logic lab=vss}
-T {wire-load estimate 20f} 30 1090 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 1100 0 0 {name=C_wire_bottom4 m=1 value=18f footprint=1206 device="ceramic capacitor"}
+T {wire-load estimate, removed once drawn} 60 1080 0 0 0.2 0.2 {}
+C {devices/capa.sym} 200 1100 0 0 {name=C_wire_bottom4 m=1 value=18f}
 C {devices/lab_pin.sym} 200 1070 0 0 {name=l273 sig_type=std_logic lab=bottom4}
 C {devices/lab_pin.sym} 200 1130 0 0 {name=l274 sig_type=std_logic lab=vss}
-T {wire-load estimate 18f} 230 1090 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 1100 0 0 {name=C_wire_bottom3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+T {wire-load estimate, removed once drawn} 260 1080 0 0 0.2 0.2 {}
+C {devices/capa.sym} 400 1100 0 0 {name=C_wire_bottom3 m=1 value=10f}
 C {devices/lab_pin.sym} 400 1070 0 0 {name=l275 sig_type=std_logic lab=bottom3}
 C {devices/lab_pin.sym} 400 1130 0 0 {name=l276 sig_type=std_logic lab=vss}
-T {wire-load estimate 10f} 430 1090 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 1100 0 0 {name=C_wire_bottom2 m=1 value=6f footprint=1206 device="ceramic capacitor"}
+T {wire-load estimate, removed once drawn} 460 1080 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 1100 0 0 {name=C_wire_bottom2 m=1 value=6f}
 C {devices/lab_pin.sym} 600 1070 0 0 {name=l277 sig_type=std_logic lab=bottom2}
 C {devices/lab_pin.sym} 600 1130 0 0 {name=l278 sig_type=std_logic lab=vss}
-T {wire-load estimate 6f} 630 1090 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 1100 0 0 {name=C_wire_bottom1 m=1 value=4f footprint=1206 device="ceramic capacitor"}
+T {wire-load estimate, removed once drawn} 660 1080 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 1100 0 0 {name=C_wire_bottom1 m=1 value=4f}
 C {devices/lab_pin.sym} 800 1070 0 0 {name=l279 sig_type=std_logic lab=bottom1}
 C {devices/lab_pin.sym} 800 1130 0 0 {name=l280 sig_type=std_logic lab=vss}
-T {wire-load estimate 4f} 830 1090 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 1100 0 0 {name=C_wire_bottom0 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+T {wire-load estimate, removed once drawn} 860 1080 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 1100 0 0 {name=C_wire_bottom0 m=1 value=3f}
 C {devices/lab_pin.sym} 1000 1070 0 0 {name=l281 sig_type=std_logic lab=bottom0}
 C {devices/lab_pin.sym} 1000 1130 0 0 {name=l282 sig_type=std_logic lab=vss}
-T {wire-load estimate 3f} 1030 1090 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 1100 0 0 {name=C_wire_sub m=1 value=3f footprint=1206 device="ceramic capacitor"}
+T {wire-load estimate, removed once drawn} 1060 1080 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 1100 0 0 {name=C_wire_sub m=1 value=3f}
 C {devices/lab_pin.sym} 1200 1070 0 0 {name=l283 sig_type=std_logic lab=bottom_sub}
 C {devices/lab_pin.sym} 1200 1130 0 0 {name=l284 sig_type=std_logic lab=vss}
-T {wire-load estimate 3f} 1230 1090 0 0 0.2 0.2 {}
+T {wire-load estimate, removed once drawn} 1260 1080 0 0 0.2 0.2 {}

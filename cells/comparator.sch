@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {Comparator} -400 -700 0 0 0.2 0.2 {}
+T {comparator} -400 -800 0 0 0.2 0.2 {}
+T {Written by cells/draw_comparator.py. Change the sizes there and run make sheets.} -400 -770 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -400 -580 0 0 {name=p2 lab=inn}
 C {devices/ipin.sym} -400 -560 0 0 {name=p3 lab=clk}
@@ -17,7 +18,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {input pair, 36 um2 for about 0.8 mV of offset sigma, kept under 45 um2 so the top plate settles before the strobe} 60 -20 0 0 0.2 0.2 {}
+T {input pair, 36 um2 for 0.56 mV of offset sigma, under 45 um2 so the top plate settles before the strobe} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=1.5 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=inn}

@@ -4,19 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {resistor sub-DAC} -400 -300 0 0 0.2 0.2 {}
-C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vref}
-C {devices/ipin.sym} -400 20 0 0 {name=p2 lab=tap_en[7]}
-C {devices/ipin.sym} -400 40 0 0 {name=p3 lab=tap_en[6]}
-C {devices/ipin.sym} -400 60 0 0 {name=p4 lab=tap_en[5]}
-C {devices/ipin.sym} -400 80 0 0 {name=p5 lab=tap_en[4]}
-C {devices/ipin.sym} -400 100 0 0 {name=p6 lab=tap_en[3]}
-C {devices/ipin.sym} -400 120 0 0 {name=p7 lab=tap_en[2]}
-C {devices/ipin.sym} -400 140 0 0 {name=p8 lab=tap_en[1]}
-C {devices/ipin.sym} -400 160 0 0 {name=p9 lab=tap_en[0]}
-C {devices/iopin.sym} -400 180 0 0 {name=p10 lab=sub}
-C {devices/iopin.sym} -400 200 0 0 {name=p11 lab=vdd}
-C {devices/iopin.sym} -400 220 0 0 {name=p12 lab=vss}
+T {resistor sub-DAC} -400 -800 0 0 0.2 0.2 {}
+T {Written by cells/draw_dac.py. Change the sizes there and run make sheets.} -400 -770 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vref}
+C {devices/ipin.sym} -400 -580 0 0 {name=p2 lab=tap_en[7]}
+C {devices/ipin.sym} -400 -560 0 0 {name=p3 lab=tap_en[6]}
+C {devices/ipin.sym} -400 -540 0 0 {name=p4 lab=tap_en[5]}
+C {devices/ipin.sym} -400 -520 0 0 {name=p5 lab=tap_en[4]}
+C {devices/ipin.sym} -400 -500 0 0 {name=p6 lab=tap_en[3]}
+C {devices/ipin.sym} -400 -480 0 0 {name=p7 lab=tap_en[2]}
+C {devices/ipin.sym} -400 -460 0 0 {name=p8 lab=tap_en[1]}
+C {devices/ipin.sym} -400 -440 0 0 {name=p9 lab=tap_en[0]}
+C {devices/iopin.sym} -400 -420 0 0 {name=p10 lab=sub}
+C {devices/iopin.sym} -400 -400 0 0 {name=p11 lab=vdd}
+C {devices/iopin.sym} -400 -380 0 0 {name=p12 lab=vss}
 T {res_high_po 0.69 x 25.4 um, 12.5 kohm at tt and 13.6 kohm at ss_1v71_m40C, under the 15 kohm settling limit} 0 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 0 0 0 0 {name=R0 L=25.4 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=tap1}
@@ -211,7 +212,7 @@ C {devices/lab_pin.sym} 2120 410 0 0 {name=l149 sig_type=std_logic lab=tap_en_b7
 C {devices/lab_pin.sym} 2080 440 0 0 {name=l150 sig_type=std_logic lab=tap_en[7]}
 C {devices/lab_pin.sym} 2120 470 0 0 {name=l151 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2120 440 0 0 {name=l152 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 0 600 0 0 {name=C_wire_sub m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 0 600 0 0 {name=C_wire_sub m=1 value=5f}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l153 sig_type=std_logic lab=sub}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l154 sig_type=std_logic lab=vss}
-T {wire-load estimate 5f} 30 590 0 0 0.2 0.2 {}
+T {wire-load estimate, removed once drawn} 60 580 0 0 0.2 0.2 {}

@@ -4,6 +4,77 @@ Design notes
 Each note records a design failure met while the converter was built, with its cause and the fix.
 Figures name the run that made them.
 
+Comparator
+----------
+
+Preamp output too low
+   PMOS diode loads (pfet_01v8, 3.3/3.6) left the preamp outputs at 0.29 V, with the input pair in
+   triode and no gain, because pfet_01v8 has a threshold near 1 V at long channels. The loads are
+   now diode-connected NMOS from vdd (0.84/2.8), which give a gain of 4.8 at every corner.
+
+Offset sigma of 3.3 mV
+   The first comparator had PMOS LVT loads, an LVT pair and a 2 um2 LVT latch input, and gave
+   3.3 mV of offset sigma over 10 draws. The kit's mismatch per device is 10.9 mV um for
+   pfet_01v8_lvt and 5.46 mV um for nfet_01v8_lvt against 3.36 mV um for nfet_01v8. The pair and
+   loads are now standard NMOS and the latch input is 12 um2, which gives 1.51 mV over 40 draws.
+
+Latch load that depended on the held state
+   An SR latch of NOR gates on the latch outputs loaded them differently for each held decision.
+   That acted as hysteresis and lost the +1 mV decision at ff. Inverters now sit between the latch
+   and an SR latch of NAND gates.
+
+Kickback onto the top plate
+   When the latch fired, both preamp outputs jumped by about 0.3 V and put about 2 mV onto inp
+   through the pair's gate-drain capacitance, a systematic offset of 0.47 mV and a lost +1 mV
+   decision at ff. The strobe switch is now 0.84 um wide, so the latch tail rises slowly, and the
+   systematic offset is at most 0.02 mV.
+
+Decision margin with the 45 um2 pair
+   With the planned 45 um2 pair the input settled so slowly behind the bench's source that a
+   0.6 mV step was lost. The pair is now 24/1.5 (36 um2), at the cost of some offset.
+
+Cross-coupled PMOS offset
+   At 1/0.15 the cross-coupled PMOS gave about 0.9 mV of offset sigma. At 4/0.15 they give about
+   0.5 mV.
+
+Capacitor DAC
+-------------
+
+Top-plate restore too slow
+   With the planned 6/0.5 LVT gate, top_restore_tau_ns was 4.18 ns at ss_1v71_m40C against 3 ns.
+   The top plate carries about 1.5 pF with the comparator, and the gate is about 2.8 kohm there.
+   The gate is now 10/0.35, the shortest pfet_01v8_lvt, for 2.2 to 2.4 ns.
+
+Top-plate charge injection
+   The top plate landed 3 to 4.5 mV below vcm at every corner, -1.1 to -1.4 LSB at the input,
+   because the NMOS of the top gate carries more channel charge than the PMOS. Half-size dummy
+   devices on the top plate, with the NMOS width set by simulation, take the charge back. The
+   residue is +0.13 to +0.36 LSB.
+
+Settling reference with a history offset
+   The first dac_settling bench compared a measured pass with a held pass that sampled after a
+   different history, and their sampled offsets differed by about 100 uV. A first pass now gives
+   both the same history.
+
+Top-plate droop taken for settling error
+   At ff_1v89_85C the first dac_settling bench read 0.078 LSB in trial B6 against the 0.05 LSB
+   budget. Four strobes of the held B6 trial gave -158.595, -158.642, -158.714 and -158.801 mV
+   against vcm, and the measured pass -158.609 mV, so the DAC had settled at the first strobe and
+   the held reference was drooping by 0.05 to 0.09 mV a cycle at 85 C. The bench now carries the
+   held pass's last strobe back to its first by the slope of its last two strobes. With that
+   reference the row reads 0.027, 0.010 and 0.042 LSB at tt, ss_1v71_m40C and ff_1v89_85C
+   (``signoff sim signoff/adc.toml dac_settling --corner tt,ss_1v71_m40C,ff_1v89_85C``). The droop
+   itself acts in every conversion and belongs in the model's switch error.
+
+Comparator recovery seen on the top plate
+   With an early comparator, dac_settling read 0.13 to 0.17 LSB in B6 at tt, because the
+   preamp's starved diode load was still recovering and coupled onto the top plate. The final
+   comparator reads 0.025 LSB there.
+
+Bench measure of a node difference
+   In a sign-off deck, ``.meas ... find v(top,vcm)`` gave "no such vector" and voided the run. The
+   benches take two ``find`` measures and a ``param`` difference.
+
 SAR controller
 --------------
 

@@ -1,0 +1,29 @@
+"""Tests that generated sources match their generators"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import enable_waveforms  # noqa: E402
+
+
+@pytest.mark.parametrize("generator, sheets", [("draw_dac.py", ["cap_dac", "rdac"]),
+                                               ("draw_comparator.py", ["comparator", "bias"])])
+def test_sheets_match_their_generator(tmp_path, generator, sheets):
+    print(f"rewriting {', '.join(sheets)} with cells/{generator}")
+    subprocess.run([sys.executable, str(ROOT / "cells" / generator), str(tmp_path)], check=True, capture_output=True)
+    for sheet in sheets:
+        assert (tmp_path / f"{sheet}.sch").read_text() == (ROOT / "cells" / f"{sheet}.sch").read_text(), sheet
+
+
+@pytest.mark.parametrize("bench", ["sampling", "dac_settling"])
+def test_bench_enables_match_their_generator(bench):
+    print(f"enable sources of {bench}")
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    missing = [block.split("\n")[0] for block in enable_waveforms.blocks(bench) if block not in deck]
+    assert not missing
