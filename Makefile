@@ -45,8 +45,10 @@ typ: all
 
 # Every corner, no mismatch
 corners: all
-	$(SIGNOFF) sim $(CONFIG) adc_dc comparator_delay sampling dac_settling --corner $(CORNERS)
-	$(SIGNOFF) sim $(CONFIG) comparator_offset --corner $(CORNERS) --samples 0
+	@status=0; \
+	  $(SIGNOFF) sim $(CONFIG) adc_dc comparator_delay sampling dac_settling --corner $(CORNERS) || status=1; \
+	  $(SIGNOFF) sim $(CONFIG) comparator_offset --corner $(CORNERS) --samples 0 || status=1; \
+	  exit $$status
 
 # Fixed-seed mismatch of the whole converter
 mismatch: all

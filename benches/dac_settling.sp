@@ -225,74 +225,48 @@ cw_sub sub 0 3f
 .meas tran cm_fast_b7 find v(vcm) when v(clk)=half fall=14
 .meas tran top_held_b7 find v(top) when v(clk)=half fall=27
 .meas tran cm_held_b7 find v(vcm) when v(clk)=half fall=27
-.meas tran top_prev_b7 find v(top) when v(clk)=half fall=26
-.meas tran cm_prev_b7 find v(vcm) when v(clk)=half fall=26
 .meas tran top_fast_b6 find v(top) when v(clk)=half fall=15
 .meas tran cm_fast_b6 find v(vcm) when v(clk)=half fall=15
 .meas tran top_held_b6 find v(top) when v(clk)=half fall=31
 .meas tran cm_held_b6 find v(vcm) when v(clk)=half fall=31
-.meas tran top_prev_b6 find v(top) when v(clk)=half fall=30
-.meas tran cm_prev_b6 find v(vcm) when v(clk)=half fall=30
 .meas tran top_fast_b5 find v(top) when v(clk)=half fall=16
 .meas tran cm_fast_b5 find v(vcm) when v(clk)=half fall=16
 .meas tran top_held_b5 find v(top) when v(clk)=half fall=35
 .meas tran cm_held_b5 find v(vcm) when v(clk)=half fall=35
-.meas tran top_prev_b5 find v(top) when v(clk)=half fall=34
-.meas tran cm_prev_b5 find v(vcm) when v(clk)=half fall=34
 .meas tran top_fast_b4 find v(top) when v(clk)=half fall=17
 .meas tran cm_fast_b4 find v(vcm) when v(clk)=half fall=17
 .meas tran top_held_b4 find v(top) when v(clk)=half fall=39
 .meas tran cm_held_b4 find v(vcm) when v(clk)=half fall=39
-.meas tran top_prev_b4 find v(top) when v(clk)=half fall=38
-.meas tran cm_prev_b4 find v(vcm) when v(clk)=half fall=38
 .meas tran top_fast_b3 find v(top) when v(clk)=half fall=18
 .meas tran cm_fast_b3 find v(vcm) when v(clk)=half fall=18
 .meas tran top_held_b3 find v(top) when v(clk)=half fall=43
 .meas tran cm_held_b3 find v(vcm) when v(clk)=half fall=43
-.meas tran top_prev_b3 find v(top) when v(clk)=half fall=42
-.meas tran cm_prev_b3 find v(vcm) when v(clk)=half fall=42
 .meas tran top_fast_b2 find v(top) when v(clk)=half fall=19
 .meas tran cm_fast_b2 find v(vcm) when v(clk)=half fall=19
 .meas tran top_held_b2 find v(top) when v(clk)=half fall=47
 .meas tran cm_held_b2 find v(vcm) when v(clk)=half fall=47
-.meas tran top_prev_b2 find v(top) when v(clk)=half fall=46
-.meas tran cm_prev_b2 find v(vcm) when v(clk)=half fall=46
 .meas tran top_fast_b1 find v(top) when v(clk)=half fall=20
 .meas tran cm_fast_b1 find v(vcm) when v(clk)=half fall=20
 .meas tran top_held_b1 find v(top) when v(clk)=half fall=51
 .meas tran cm_held_b1 find v(vcm) when v(clk)=half fall=51
-.meas tran top_prev_b1 find v(top) when v(clk)=half fall=50
-.meas tran cm_prev_b1 find v(vcm) when v(clk)=half fall=50
 .meas tran top_fast_b0 find v(top) when v(clk)=half fall=21
 .meas tran cm_fast_b0 find v(vcm) when v(clk)=half fall=21
 .meas tran top_held_b0 find v(top) when v(clk)=half fall=55
 .meas tran cm_held_b0 find v(vcm) when v(clk)=half fall=55
-.meas tran top_prev_b0 find v(top) when v(clk)=half fall=54
-.meas tran cm_prev_b0 find v(vcm) when v(clk)=half fall=54
 .meas tran vref_pin find v(vref) when v(clk)=half fall=27
 
 * attenuation from the settled B7 and B6 residues, a step of vref 8/32
 .meas tran attenuation param='((top_held_b7-cm_held_b7)-(top_held_b6-cm_held_b6))/(vref_pin*8/32)'
 
 * strobe error of each trial referred to the input
-* The top plate droops at ff and 85 C (0.08 mV a cycle at a 160 mV residue),
-* so the settled value is the held pass's last strobe carried back to its first by the slope of its last two.
-.meas tran settled_b7 param='3*(top_prev_b7-cm_prev_b7)-2*(top_held_b7-cm_held_b7)'
-.meas tran error_b7_lsb param='abs((top_fast_b7-cm_fast_b7)-settled_b7)/attenuation/lsb'
-.meas tran settled_b6 param='3*(top_prev_b6-cm_prev_b6)-2*(top_held_b6-cm_held_b6)'
-.meas tran error_b6_lsb param='abs((top_fast_b6-cm_fast_b6)-settled_b6)/attenuation/lsb'
-.meas tran settled_b5 param='3*(top_prev_b5-cm_prev_b5)-2*(top_held_b5-cm_held_b5)'
-.meas tran error_b5_lsb param='abs((top_fast_b5-cm_fast_b5)-settled_b5)/attenuation/lsb'
-.meas tran settled_b4 param='3*(top_prev_b4-cm_prev_b4)-2*(top_held_b4-cm_held_b4)'
-.meas tran error_b4_lsb param='abs((top_fast_b4-cm_fast_b4)-settled_b4)/attenuation/lsb'
-.meas tran settled_b3 param='3*(top_prev_b3-cm_prev_b3)-2*(top_held_b3-cm_held_b3)'
-.meas tran error_b3_lsb param='abs((top_fast_b3-cm_fast_b3)-settled_b3)/attenuation/lsb'
-.meas tran settled_b2 param='3*(top_prev_b2-cm_prev_b2)-2*(top_held_b2-cm_held_b2)'
-.meas tran error_b2_lsb param='abs((top_fast_b2-cm_fast_b2)-settled_b2)/attenuation/lsb'
-.meas tran settled_b1 param='3*(top_prev_b1-cm_prev_b1)-2*(top_held_b1-cm_held_b1)'
-.meas tran error_b1_lsb param='abs((top_fast_b1-cm_fast_b1)-settled_b1)/attenuation/lsb'
-.meas tran settled_b0 param='3*(top_prev_b0-cm_prev_b0)-2*(top_held_b0-cm_held_b0)'
-.meas tran error_b0_lsb param='abs((top_fast_b0-cm_fast_b0)-settled_b0)/attenuation/lsb'
+.meas tran error_b7_lsb param='abs((top_fast_b7-cm_fast_b7)-(top_held_b7-cm_held_b7))/attenuation/lsb'
+.meas tran error_b6_lsb param='abs((top_fast_b6-cm_fast_b6)-(top_held_b6-cm_held_b6))/attenuation/lsb'
+.meas tran error_b5_lsb param='abs((top_fast_b5-cm_fast_b5)-(top_held_b5-cm_held_b5))/attenuation/lsb'
+.meas tran error_b4_lsb param='abs((top_fast_b4-cm_fast_b4)-(top_held_b4-cm_held_b4))/attenuation/lsb'
+.meas tran error_b3_lsb param='abs((top_fast_b3-cm_fast_b3)-(top_held_b3-cm_held_b3))/attenuation/lsb'
+.meas tran error_b2_lsb param='abs((top_fast_b2-cm_fast_b2)-(top_held_b2-cm_held_b2))/attenuation/lsb'
+.meas tran error_b1_lsb param='abs((top_fast_b1-cm_fast_b1)-(top_held_b1-cm_held_b1))/attenuation/lsb'
+.meas tran error_b0_lsb param='abs((top_fast_b0-cm_fast_b0)-(top_held_b0-cm_held_b0))/attenuation/lsb'
 
 * largest over the eight trials
 .meas tran settling_error_lsb param='max(max(max(error_b7_lsb, error_b6_lsb), max(error_b5_lsb, error_b4_lsb)), max(max(error_b3_lsb, error_b2_lsb), max(error_b1_lsb, error_b0_lsb)))'

@@ -10,11 +10,11 @@ SIZES = {
     # bias and preamp
     "bias_w": 8, "bias_l": 2, "tail_w": 32, "tail_l": 2,
     "pair_w": 24, "pair_l": 1.5, "pair_fingers": 4,
-    "load_w": 0.84, "load_l": 2.8,
+    "load_w": 1.2, "load_l": 4,
     # latch
     "strobe_w": 0.84, "strobe_l": 0.15,
-    "latch_in_w": 12, "latch_in_l": 1,
-    "cross_p_w": 4, "cross_p_l": 0.15, "cross_n_w": 0.5, "cross_n_l": 0.15, "reset_w": 0.42,
+    "latch_in_w": 16, "latch_in_l": 1,
+    "cross_p_w": 5, "cross_p_l": 0.15, "cross_n_w": 0.5, "cross_n_l": 0.15, "reset_w": 0.42,
     # inverters and SR latch
     "inv_p_w": 0.84, "inv_n_w": 0.42, "nand_p_w": 0.84, "nand_n_w": 0.84,
     # wire loads
@@ -39,7 +39,8 @@ def comparator(path, size):
     sheet.mos("M3", "nfet_01v8", size["tail_w"], size["tail_l"], 200, 200, "tail", "vbn", "vss", "vss",
               f"tail, {size['tail_w'] / size['bias_w']:g} x the bias diode for 20 uA, 36 uW at 1.8 V")
     sheet.mos("M4", "nfet_01v8", size["load_w"], size["load_l"], 0, -200, "vdd", "vdd", "pre_n", "vss",
-              "diode load from vdd, W/L 0.3 sets a gain of about 5 and keeps the output near 0.5 V at the slow corner")
+              f"diode load from vdd, W/L 0.3 sets a gain of about 5 and keeps the output near 0.5 V at the slow corner, "
+              f"{size['load_w'] * size['load_l']:g} um2 for 0.25 mV of offset sigma")
     sheet.mos("M5", "nfet_01v8", size["load_w"], size["load_l"], 400, -200, "vdd", "vdd", "pre_p", "vss",
               "diode load, matched to M4")
 
@@ -48,11 +49,12 @@ def comparator(path, size):
     sheet.mos("M6", "pfet_01v8", size["strobe_w"], size["strobe_l"], x + 200, -400, "latch_tail", "clk", "vdd", "vdd",
               "strobe switch, on while clk is low, narrow so the latch tail rises slowly and kicks the top plate less")
     sheet.mos("M7", "pfet_01v8_lvt", size["latch_in_w"], size["latch_in_l"], x, -200, "mid_p", "pre_n", "latch_tail", "vdd",
-              "latch input, LVT PMOS because the preamp output sits near 0.5 V, 12 um2 for its offset share")
+              f"latch input, LVT PMOS because the preamp output sits near 0.5 V (pfet_01v8 gives 7 ns at the slow corner), "
+              f"{size['latch_in_w'] * size['latch_in_l']:g} um2 for 0.53 mV, larger loads the preamp too slowly to recover from 200 mV")
     sheet.mos("M8", "pfet_01v8_lvt", size["latch_in_w"], size["latch_in_l"], x + 400, -200, "mid_n", "pre_p", "latch_tail", "vdd",
               "latch input, matched to M7")
     sheet.mos("M9", "pfet_01v8", size["cross_p_w"], size["cross_p_l"], x, 0, "out_p", "out_n", "mid_p", "vdd",
-              "cross-coupled PMOS, wide to cut its offset share, minimum length for speed")
+              "cross-coupled PMOS, wide to cut its offset share, minimum length for speed, 8 um costs 0.5 ns at the slow corner")
     sheet.mos("M10", "pfet_01v8", size["cross_p_w"], size["cross_p_l"], x + 400, 0, "out_n", "out_p", "mid_n", "vdd",
               "cross-coupled PMOS")
     sheet.mos("M11", "nfet_01v8", size["cross_n_w"], size["cross_n_l"], x, 200, "out_p", "out_n", "vss", "vss",

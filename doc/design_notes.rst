@@ -57,19 +57,20 @@ Settling reference with a history offset
    both the same history.
 
 Top-plate droop taken for settling error
-   At ff_1v89_85C the first dac_settling bench read 0.078 LSB in trial B6 against the 0.05 LSB
-   budget. Four strobes of the held B6 trial gave -158.595, -158.642, -158.714 and -158.801 mV
-   against vcm, and the measured pass -158.609 mV, so the DAC had settled at the first strobe and
-   the held reference was drooping by 0.05 to 0.09 mV a cycle at 85 C. The bench now carries the
-   held pass's last strobe back to its first by the slope of its last two strobes. With that
-   reference the row reads 0.027, 0.010 and 0.042 LSB at tt, ss_1v71_m40C and ff_1v89_85C
-   (``signoff sim signoff/adc.toml dac_settling --corner tt,ss_1v71_m40C,ff_1v89_85C``). The droop
-   itself acts in every conversion and belongs in the model's switch error.
+   At ff_1v89_85C dac_settling reads 0.078 LSB in trial B6 against the 0.05 LSB budget
+   (``make corners`` at commit f2c7663). A hand run of that deck with extra measures gave
+   -158.595, -158.642, -158.714 and -158.801 mV against vcm at the four strobes of the held B6
+   trial, and -158.609 mV in the measured pass. The DAC had therefore settled at the first strobe,
+   and the held reference drooped by 0.05 to 0.09 mV a cycle at 85 C. Carrying the last held
+   strobe back by the slope of the last two (the bench at commit e228315) gave 0.027 LSB at ff but
+   0.042 LSB at tt, where vcm moved by 20 uV between strobes and the extrapolation tripled it, so
+   that reference was dropped. The row stays open until the bench separates droop from settling.
+   The droop acts in every conversion and belongs in the model's switch error.
 
 Comparator recovery seen on the top plate
    With an early comparator, dac_settling read 0.13 to 0.17 LSB in B6 at tt, because the
    preamp's starved diode load was still recovering and coupled onto the top plate. The final
-   comparator reads 0.025 LSB there.
+   comparator reads 0.016 LSB there (``make corners`` at commit f2c7663).
 
 Bench measure of a node difference
    In a sign-off deck, ``.meas ... find v(top,vcm)`` gave "no such vector" and voided the run. The

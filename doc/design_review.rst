@@ -79,3 +79,39 @@ First review
      - minor
      - Budgets use these values, and C_total comes from the netlist.
      - sampling prints the attenuation at every corner.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R2-1
+     - A DAC that has not settled at the strobe can lose a code while every row passes. At the
+       slow corner, 1 LSB of the 64 LSB that B7 adds still missing at the strobe makes code 127
+       read 128, adc_dc and model_agreement pass, and the model's always-settled DAC hides it
+       from DNL.
+     - serious
+     - The top-plate error at the strobe of each bit trial is measured at every corner and held
+       to the 0.05 LSB settling budget as a row of the project's configuration. Carrying it into
+       the model's switch error waits for the model.
+     - dac_settling at every corner: 0.020, 0.012 and 0.078 LSB at tt, ss_1v71_m40C and
+       ff_1v89_85C. The ff figure is droop of the bench's held reference (design notes), and the
+       row stays open until the bench separates droop from settling.
+   * - R2-2
+     - The offset budget added comparator offsets without dividing by the top-plate attenuation
+       a. A transition sits where a (v_dac - v_in) equals the offset, so the error at the input
+       is the offset over a.
+     - serious
+     - The attenuation is measured at every corner (0.82 to 0.85 in sampling, 0.81 to 0.85 in
+       dac_settling). With 1.51 mV of offset sigma, three sigma over the smallest a is about
+       1.8 LSB at the input, above the 1.5 LSB row, so the case holds and stays open until the
+       comparator reaches its 1.0 mV design sigma.
+     - comparator_offset over 40 draws at tt and without mismatch at every corner, sampling's
+       attenuation at every corner. Listed as open.
