@@ -37,6 +37,29 @@ Cross-coupled PMOS offset
    At 1/0.15 the cross-coupled PMOS gave about 0.9 mV of offset sigma. At 4/0.15 they give about
    0.5 mV.
 
+Offset sigma above the 1.0 mV design target
+   The comparator above gave 1.51 mV of offset sigma over 40 draws at tt, and three sigma over the
+   smallest attenuation is then about 1.8 LSB at the input. Gate-shift runs put the largest shares
+   in the latch input (0.59 mV) and the input pair (0.56 mV a device), then the loads and the
+   cross-coupled PMOS (0.34 mV each). The attempts, each checked for delay and a
+   correct decision at the three corners before its 40 draws, were:
+
+   * a 54 um2 pair with 1.2/4 loads, a pfet_01v8 latch input and 8 um cross-coupled PMOS: 14.3 ns
+     at ss_1v71_m40C and a wrong decision at tt, because pfet_01v8 has too little overdrive on a
+     0.5 V preamp output;
+   * PMOS bleed sources to raise the gain: no decision at any corner, because the starved side
+     then takes about 30 ns to come back from 200 mV;
+   * a 45 um2 pair with a 16 um2 latch input: wrong -1 mV decisions after +200 mV at tt and ff,
+     since the larger input and preamp nodes had not recovered at the strobe;
+   * an equalising switch between the preamp outputs: it made room for no larger device;
+   * a 16 um2 latch input with 1.2/4 loads: 1.315 mV, and with 5 um cross-coupled PMOS as well
+     1.300 mV, at 2.33 ns at ss_1v71_m40C.
+
+   The last is the design now. Three sigma plus the systematic offset over the smallest
+   attenuation is still about 1.6 LSB at the input, so the case stays open. Reaching 1.0 mV with
+   this pair needs more preamp gain-bandwidth than the 36 uW tail gives, a faster top plate, or
+   trim.
+
 Capacitor DAC
 -------------
 
@@ -57,15 +80,17 @@ Settling reference with a history offset
    both the same history.
 
 Top-plate droop taken for settling error
-   At ff_1v89_85C dac_settling reads 0.078 LSB in trial B6 against the 0.05 LSB budget
-   (``make corners`` at commit f2c7663). A hand run of that deck with extra measures gave
-   -158.595, -158.642, -158.714 and -158.801 mV against vcm at the four strobes of the held B6
-   trial, and -158.609 mV in the measured pass. The DAC had therefore settled at the first strobe,
-   and the held reference drooped by 0.05 to 0.09 mV a cycle at 85 C. Carrying the last held
-   strobe back by the slope of the last two (the bench at commit e228315) gave 0.027 LSB at ff but
-   0.042 LSB at tt, where vcm moved by 20 uV between strobes and the extrapolation tripled it, so
-   that reference was dropped. The row stays open until the bench separates droop from settling.
-   The droop acts in every conversion and belongs in the model's switch error.
+   With the first comparator, dac_settling read 0.078 LSB in trial B6 at ff_1v89_85C against the
+   0.05 LSB budget (``make corners`` at commit f2c7663). A hand run of that deck with extra
+   measures gave -158.595, -158.642, -158.714 and -158.801 mV against vcm at the four strobes of
+   the held B6 trial, and -158.609 mV in the measured pass. The DAC had therefore settled at the
+   first strobe, and the held reference drooped by 0.05 to 0.09 mV a cycle at 85 C. Carrying the
+   last held strobe back by the slope of the last two (the bench at commit e228315) gave 0.027 LSB
+   at ff but 0.042 LSB at tt, where vcm moved by 20 uV between strobes and the extrapolation
+   tripled it, so that reference was dropped. With the larger comparator of commit 62b549f the
+   plain bench reads 0.018, 0.011 and 0.027 LSB at tt, ss_1v71_m40C and ff_1v89_85C
+   (``make corners``). The source of the droop at 85 C was not traced, and it belongs in the
+   model's switch error.
 
 Comparator recovery seen on the top plate
    With an early comparator, dac_settling read 0.13 to 0.17 LSB in B6 at tt, because the

@@ -101,17 +101,18 @@ Second review
      - The top-plate error at the strobe of each bit trial is measured at every corner and held
        to the 0.05 LSB settling budget as a row of the project's configuration. Carrying it into
        the model's switch error waits for the model.
-     - dac_settling at every corner: 0.020, 0.012 and 0.078 LSB at tt, ss_1v71_m40C and
-       ff_1v89_85C. The ff figure is droop of the bench's held reference (design notes), and the
-       row stays open until the bench separates droop from settling.
+     - dac_settling at every corner: 0.018, 0.011 and 0.027 LSB at tt, ss_1v71_m40C and
+       ff_1v89_85C with the present comparator. With the first comparator, droop of the bench's
+       held reference gave 0.078 LSB at ff (design notes).
    * - R2-2
      - The offset budget added comparator offsets without dividing by the top-plate attenuation
        a. A transition sits where a (v_dac - v_in) equals the offset, so the error at the input
        is the offset over a.
      - serious
-     - The attenuation is measured at every corner (0.82 to 0.85 in sampling, 0.81 to 0.85 in
-       dac_settling). With 1.51 mV of offset sigma, three sigma over the smallest a is about
-       1.8 LSB at the input, above the 1.5 LSB row, so the case holds and stays open until the
-       comparator reaches its 1.0 mV design sigma.
+     - The attenuation is measured at every corner (0.82 to 0.86 in sampling, 0.80 to 0.85 in
+       dac_settling). The comparator went from 1.51 to 1.30 mV of offset sigma, and three sigma
+       plus the systematic offset over the smallest a is still about 1.6 LSB at the input, above
+       the 1.5 LSB row. The case holds and stays open until the comparator reaches its 1.0 mV
+       design sigma.
      - comparator_offset over 40 draws at tt and without mismatch at every corner, sampling's
        attenuation at every corner. Listed as open.

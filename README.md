@@ -42,41 +42,41 @@ commands were run from the project root at the commit given.
 | Row | Limit | tt | ss_1v71_m40C | ff_1v89_85C | Status | Run |
 |---|---|---|---|---|---|---|
 | Code error, twelve DC inputs (dc_code_error_typ, dc_code_error) | at most 1.5 LSB | 0 | 0 | 0 | met on the schematic, core not extracted | A |
-| Power at 3 MS/s (power) | at most 200 uW at tt | 141.8 | 126.5 | 163.2 | met | A |
-| Comparator offset sigma, 40 draws (comparator_offset_sigma) | at most 2 mV | 1.51 | | | met on the schematic | B |
-| Comparator offset sigma, stretch | at most 1 mV | 1.51 | | | missed (stretch) | B |
-| Comparator systematic offset (no mismatch) | design 0.7 mV | -0.009 | -0.018 | -0.001 | within the design budget | C |
-| Comparator decision, 1 mV after 200 mV of opposite history (comparator_delay) | at most 5 ns at ss | 1.51 | 2.09 | 1.16 | met on the schematic | A |
-| Input-dependent sampled error, 0.1 to 0.7 V (sampled_error) | at most 0.5 LSB | 0.015 | 0.019 | 0.019 | met on the schematic | A |
-| Top-plate restore time constant (top_restore_tau) | at most 3 ns at ss | 0.95 | 2.19 | 0.64 | met | A |
-| Top-plate error at the strobe, worst trial (dac_settling) | at most 0.05 LSB | 0.020 | 0.012 | 0.078 | missed at ff, open | A |
+| Power at 3 MS/s, uW (power) | at most 200 at tt | 144.1 | 128.1 | 166.4 | met | A |
+| Comparator offset sigma, 40 draws, mV (comparator_offset_sigma) | at most 2 | 1.30 | | | met on the schematic | B |
+| Comparator offset sigma, stretch, mV | at most 1 | 1.30 | | | missed (stretch) | B |
+| Comparator systematic offset, no mismatch, mV | design 0.7 | -0.060 | -0.031 | -0.126 | within the design budget | A |
+| Comparator decision, 1 mV after 200 mV of opposite history, ns (comparator_delay) | at most 5 at ss | 1.74 | 2.33 | 1.39 | met on the schematic | A |
+| Input-dependent sampled error, 0.1 to 0.7 V, LSB (sampled_error) | at most 0.5 | 0.012 | 0.019 | 0.016 | met on the schematic | A |
+| Top-plate restore time constant, ns (top_restore_tau) | at most 3 at ss | 1.00 | 2.24 | 0.69 | met | A |
+| Top-plate error at the strobe, worst trial, LSB (dac_settling) | at most 0.05 | 0.018 | 0.011 | 0.027 | met | A |
+| Top-plate attenuation a (sampling) | | 0.835 | 0.859 | 0.815 | measured | A |
 | DNL and INL, 100 draws, model (dnl, inl) | at most 0.5 LSB | | | | not built | |
 | SNDR, model (stretch) | at least 47 dB | | | | not built | |
 | Model against transistors (model_agreement) | at most 1 LSB | | | | not built | |
 | SAR logic self-checking bench (logic_bench) | 0 failures | | | | not built | |
-| SAR logic reset test (logic_reset) | 0 unknown outputs | 0 | | | met | D |
-| SAR logic setup slack, slow and fast Liberty, 5 % derate (logic_setup_slack) | at least 0 ns | 1.13 | | | met | D |
-| SAR logic hold slack (logic_hold_slack) | at least 0 ns | 0.234 | | | met | D |
-| SAR logic route violations (logic_route_violations) | 0 | 0 | | | met | D |
+| SAR logic reset test (logic_reset) | 0 unknown outputs | 0 | | | met | C |
+| SAR logic setup slack, slow and fast Liberty, 5 % derate, ns (logic_setup_slack) | at least 0 | 1.13 | | | met | C |
+| SAR logic hold slack, ns (logic_hold_slack) | at least 0 | 0.234 | | | met | C |
+| SAR logic route violations (logic_route_violations) | 0 | 0 | | | met | C |
 
 | Run | Command | Commit |
 |---|---|---|
-| A | `make corners` (its second command, comparator_offset, did not run because the first exited 1 on dac_settling) | f2c7663 |
-| B | `signoff sim signoff/adc.toml comparator_offset --corner tt` | e228315 |
-| C | `signoff sim signoff/adc.toml comparator_offset --corner tt,ss_1v71_m40C,ff_1v89_85C --samples 0` | e228315 |
-| D | `signoff sim signoff/adc.toml logic_reset logic_flow --corner tt` | e228315 |
+| A | `make corners` | 62b549f |
+| B | `signoff sim signoff/adc.toml comparator_offset --corner tt` | 62b549f |
+| C | `signoff sim signoff/adc.toml logic_reset logic_flow --corner tt` | e228315, whose controller sources are those of 62b549f |
 
-The offset runs at e228315 and the runs at f2c7663 simulate the same netlists of every cell.
-The dac_settling figure at ff is dominated by droop of the bench's held reference, not by
-settling, and the design notes give the numbers. The twelve codes of run A are the same at all
-three corners:
+The twelve codes of run A are the same at all three corners:
 
 | Input (code centre) | 128 | 127 | 252 | 3 | 223 | 31 | 192 | 32 | 159 | 63 | 100 | 64 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | Code | 128 | 127 | 252 | 3 | 223 | 31 | 192 | 32 | 159 | 63 | 100 | 64 |
 
-Run A took 34 min 19 s of wall time on this machine's 8 cores, with each adc_dc run on one core
-for most of that time.
+Run A took 31 min 44 s of wall time on this machine's 8 cores, most of it in the three adc_dc runs,
+each on one core. The offset referred to the input is still too large for a column of converters:
+three sigma plus the systematic offset over the smallest attenuation is about 1.6 LSB, against
+the 1.5 LSB code-error row. That case, the failing crossing at ff, 85 C and 1.71 V and every part not
+built yet stand in signoff/pending.
 
 ## Running it on a fresh machine
 
