@@ -136,3 +136,13 @@ Top-plate charge lost to the time step
    inputs at the centres of codes 0 and 128). ngspice's default charge tolerance of 10 fC is 9 mV
    on the 1.1 pF top plate, so the step control never saw the charge that coarse steps lost. With
    ``chgtol=1e-16`` for every run the 1 ns run gave 2 and 130, as the 0.1 ns run did, in 5 min 8 s.
+
+Build
+-----
+
+Test case left out of the repository
+   The first run of ``.ci/run`` on a fresh clone failed one pytest case, because ``*.raw`` in
+   .gitignore also kept out the hand-written raw file in tests/cases/ and the test read it by a
+   path relative to the working folder. The case is now committed through an exception in
+   .gitignore and read by its path beside the test.
+

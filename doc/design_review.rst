@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan.
-Each finding below has a failing case, a severity, the fix taken or the reason for none, and the
-test or run that covers it. The second table holds cases from a later reading of the plan and the
-specification, each checked by the shortest simulation that would show it.
+Before design work the plan was read against the requirements alone, and each fault found was
+worked through as a concrete failing case. Each finding below has that case, a severity, the fix
+taken or the reason for none, and the test or run that covers it. The second table holds cases
+from a later reading of the plan and the specification, each checked here by the shortest
+simulation that would show it.
 
 First review
 ------------
@@ -37,7 +38,8 @@ First review
      - serious
      - Design sigma 1.0 mV (input pair of about 45 um2 a device) and at most 0.7 mV systematic.
      - comparator_offset without mismatch at every corner gives the systematic offset, and with
-       40 draws at tt the sigma. make mismatch runs adc_dc on 10 seeds a corner.
+       40 draws at tt the sigma. make mismatch runs adc_dc on 10 seeds a corner (not run
+       yet).
    * - DR-4
      - The CI time budget left out the planted faults, which rerun their rows at every corner.
      - serious

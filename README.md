@@ -73,7 +73,9 @@ The twelve codes of run A are the same at all three corners:
 | Code | 128 | 127 | 252 | 3 | 223 | 31 | 192 | 32 | 159 | 63 | 100 | 64 |
 
 Run A took 31 min 44 s of wall time on this machine's 8 cores, most of it in the three adc_dc runs,
-each on one core. The offset referred to the input is still too large for a column of converters:
+each on one core. `make typ` took 30 min 5 s on a fresh clone at commit 31b0cfc and
+gave the same twelve codes and 144.1 uW, and `bash .ci/run` took 33 min 14 s on a fresh clone at
+commit 6bb3ba6, ending in SIGNOFF OPEN. The offset referred to the input is still too large for a column of converters:
 three sigma plus the systematic offset over the smallest attenuation is about 1.6 LSB, against
 the 1.5 LSB code-error row. That case, the failing crossing at ff, 85 C and 1.71 V and every part not
 built yet stand in signoff/pending.
