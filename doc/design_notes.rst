@@ -143,6 +143,6 @@ Build
 Test case left out of the repository
    The first run of ``.ci/run`` on a fresh clone failed one pytest case, because ``*.raw`` in
    .gitignore also kept out the hand-written raw file in tests/cases/ and the test read it by a
-   path relative to the working folder. The case is now committed through an exception in
-   .gitignore and read by its path beside the test.
+   path relative to the working folder. The case is now a .txt file, since the project commits no
+   simulator output, and the test reads it by its path beside the test.
 

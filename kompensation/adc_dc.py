@@ -4,6 +4,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import codes, raw
 
 DATA = [f"v(d{bit})" for bit in range(7, -1, -1)]
@@ -23,7 +25,7 @@ def evaluate(plot, vdd, vref):
     period = (found[-1].start - found[0].start) / (CYCLES * CONVERSIONS)
     rows = []
     for conversion in found[1:]:
-        volts = float(codes.np.interp(conversion.start - SAMPLE_CYCLES * period, plot["time"], plot["v(vin_source)"]))
+        volts = float(np.interp(conversion.start - SAMPLE_CYCLES * period, plot["time"], plot["v(vin_source)"]))
         rows.append((volts, conversion.code, codes.ideal_code(volts, vref)))
     error = codes.worst_error([row[1] for row in rows], [row[2] for row in rows])
     power = codes.average_power(plot, SOURCES, found[0].start, found[-1].start)

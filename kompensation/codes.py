@@ -37,8 +37,6 @@ def read_codes(plot, data, ready, vdd, checks=(0.2, 0.4, 0.6, 0.8)):
     flag = plot[ready]
     rises = crossings(time, flag, vdd / 2, True)
     falls = crossings(time, flag, vdd / 2, False)
-    if flag[0] > vdd / 2:
-        falls = falls[falls > time[0]][1:] if len(rises) and len(falls) and falls[0] < rises[0] else falls
     found = []
     for start in rises:
         later = falls[falls > start]

@@ -16,7 +16,7 @@ done
 
 # Compile
 echo "compiling sar_logic with the reset testbench"
-iverilog -g2012 -Wall -Wno-timescale -o "$work/reset.vvp" \
+iverilog -g2012 -Wall -Wno-timescale -I "$root/tb" -o "$work/reset.vvp" \
     "$root/rtl/sar_logic.sv" "$root/tb/sar_logic_reset_tb.sv"
 
 # Simulate

@@ -8,24 +8,8 @@ module sar_logic_reset_tb;
     localparam int  OUTPUT_BITS = 30;
     localparam int  CONVERSIONS = 4;
 
-    logic       clk = 1'b0;
-    logic       rst_n = 1'bx;
-    logic       comp = 1'bx;
-    logic       sample;
-    logic       top_en;
-    logic [4:0] ref_en;
-    logic [4:0] gnd_en;
-    logic       sub_en;
-    logic [7:0] tap_en;
-    logic [7:0] data;
-    logic       ready;
-
-    sar_logic dut (
-        .clk, .rst_n, .comp, .sample, .top_en, .ref_en, .gnd_en,
-        .sub_en, .tap_en, .data, .ready
-    );
-
-    always #(HALF_PERIOD) clk = !clk;
+    // rst_n and comp start unknown
+    `include "sar_logic_dut.svh"
 
     logic [OUTPUT_BITS-1:0] outputs;
     logic [OUTPUT_BITS-1:0] unknown_seen = '0;

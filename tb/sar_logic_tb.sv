@@ -7,24 +7,12 @@ module sar_logic_tb;
     localparam real HALF_PERIOD = 16.667;
     localparam real CHECK_DELAY = 8.0;
 
-    logic       clk = 1'b0;
-    logic       rst_n = 1'b1;
-    logic       comp = 1'b0;
-    logic       sample;
-    logic       top_en;
-    logic [4:0] ref_en;
-    logic [4:0] gnd_en;
-    logic       sub_en;
-    logic [7:0] tap_en;
-    logic [7:0] data;
-    logic       ready;
+    `include "sar_logic_dut.svh"
 
-    sar_logic dut (
-        .clk, .rst_n, .comp, .sample, .top_en, .ref_en, .gnd_en,
-        .sub_en, .tap_en, .data, .ready
-    );
-
-    always #(HALF_PERIOD) clk = !clk;
+    initial begin
+        rst_n = 1'b1;
+        comp = 1'b0;
+    end
 
     // Inputs in quarter LSB, the adc_dc order first
     int inputs[$];

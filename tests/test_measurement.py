@@ -140,7 +140,7 @@ def test_waveform_cut_inside_ready_fails(tmp_path):
 
 def test_ascii_raw_case_reads():
     print("the ASCII raw case")
-    plot = raw.read_one(Path(__file__).parent / "cases" / "two_points_ascii.raw")
+    plot = raw.read_one(Path(__file__).parent / "cases" / "two_points_ascii.txt")
     assert plot.names == ["time", "v(a)", "i(vdd)"]
     assert plot["i(vdd)"].tolist() == [-1e-6, -2e-6]
 
