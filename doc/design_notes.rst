@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each note records a design failure met while the converter was built, with its cause and the fix.
-Figures name the run that made them.
+Unless a note names a command and a commit, its figures come from ``signoff sim`` runs of the
+block's own benches (or hand runs of the same decks) on versions of the working tree before the
+block's first commit, f2c7663 for the analog cells and dff0563 for the controller.
 
 Comparator
 ----------
@@ -74,6 +76,11 @@ Top-plate charge injection
    devices on the top plate, with the NMOS width set by simulation, take the charge back. The
    residue is +0.13 to +0.36 LSB.
 
+Duplicate device names
+   The first cap_dac netlist named the devices of an inverter and of a transmission gate alike
+   (``MN_tapN``), two instances of one name in one subcircuit. It was caught by reading the netlist,
+   and the inverters are now named ``MN_inv_`` and ``MP_inv_``.
+
 Settling reference with a history offset
    The first dac_settling bench compared a measured pass with a held pass that sampled after a
    different history, and their sampled offsets differed by about 100 uV. A first pass now gives
@@ -120,6 +127,17 @@ ngspice control syntax
    ``>`` inside ``let`` is taken as output redirection (use ``gt``), and ``wrdata`` refuses a
    vector whose node name holds brackets. The converter benches therefore name their top-level
    nodes without brackets.
+
+Negative setup slack on top_en
+   The first flow run gave -14.96 ns of setup slack on top_en, because the output delay measured
+   from the rising edge also covered top_en, whose fall is launched by the falling-edge flip-flop.
+   top_en now has its own output budget of 2 ns before the rising edge that moves the bottom
+   plates.
+
+Empty route report read as clean
+   The detailed router writes an empty 5_route_drc.rpt when it finds no violation, so an empty
+   report could not be told from a broken one. The flow script also requires the router's last
+   violation count in its log and fails when either is missing.
 
 Whole converter
 ---------------

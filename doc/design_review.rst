@@ -5,7 +5,8 @@ Before design work the plan was read against the requirements alone, and each fa
 worked through as a concrete failing case. Each finding below has that case, a severity, the fix
 taken or the reason for none, and the test or run that covers it. The second table holds cases
 from a later reading of the plan and the specification, each checked here by the shortest
-simulation that would show it.
+simulation that would show it. The figures in the failing cases are the hand calculations of the
+reviews, not simulations.
 
 First review
 ------------
@@ -104,15 +105,17 @@ Second review
        to the 0.05 LSB settling budget as a row of the project's configuration. Carrying it into
        the model's switch error waits for the model.
      - dac_settling at every corner: 0.018, 0.011 and 0.027 LSB at tt, ss_1v71_m40C and
-       ff_1v89_85C with the present comparator. With the first comparator, droop of the bench's
-       held reference gave 0.078 LSB at ff (design notes).
+       ff_1v89_85C with the present comparator (``make corners`` at commit 62b549f). With the
+       first comparator, droop of the bench's held reference gave 0.078 LSB at ff (design notes).
    * - R2-2
      - The offset budget added comparator offsets without dividing by the top-plate attenuation
        a. A transition sits where a (v_dac - v_in) equals the offset, so the error at the input
        is the offset over a.
      - serious
      - The attenuation is measured at every corner (0.82 to 0.86 in sampling, 0.80 to 0.85 in
-       dac_settling). The comparator went from 1.51 to 1.30 mV of offset sigma, and three sigma
+       dac_settling, ``make corners`` at commit 62b549f). The comparator went from 1.51 mV
+       (commit e228315) to 1.30 mV (commit 62b549f) of offset sigma over 40 draws
+       (``signoff sim signoff/adc.toml comparator_offset --corner tt``), and three sigma
        plus the systematic offset over the smallest a is still about 1.6 LSB at the input, above
        the 1.5 LSB row. The case holds and stays open until the comparator reaches its 1.0 mV
        design sigma.
