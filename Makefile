@@ -7,21 +7,19 @@ SIGNOFF ?= signoff
 CONFIG := signoff/adc.toml
 CORNERS := tt,ss_1v71_m40C,ff_1v89_85C
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES := cap_dac rdac comparator bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+DRAWN := cap_dac comparator
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists sheets logic typ corners mismatch test pytest signoff layout linearity datasheet clean
+.PHONY: all netlists drawings logic typ corners mismatch test pytest signoff layout linearity datasheet clean
 
 all: netlists logic
 
 # Leaf schematics
 netlists: $(NETLISTS)
-
-# The sheets are written from the size tables in cells/draw_*.py
-sheets:
-	$(PYTHON) cells/draw_dac.py
-	$(PYTHON) cells/draw_comparator.py
 
 build/xschem/%.spice: cells/%.sch
 	@mkdir -p $(@D) "$$HOME/.xschem"
@@ -29,6 +27,15 @@ build/xschem/%.spice: cells/%.sch
 	@rm -f $@
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "error: $@ holds no subcircuit $*"; rm -f $@; exit 1; }
+
+# Drawn core, written by the Magic scripts in layout/
+drawings: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "error: layout/$*.tcl wrote no $@"; exit 1; }
 
 # SAR logic
 logic: build/sar_logic.spice

@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {bias} -400 -800 0 0 0.2 0.2 {}
-T {Written by cells/draw_comparator.py. Change the sizes there and run make sheets.} -400 -770 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=ibias}
 C {devices/opin.sym} -400 -580 0 0 {name=p2 lab=vbn}
 C {devices/iopin.sym} -400 -560 0 0 {name=p3 lab=vdd}

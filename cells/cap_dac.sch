@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {capacitor DAC} -400 -800 0 0 0.2 0.2 {}
-T {Written by cells/draw_dac.py. Change the sizes there and run make sheets.} -400 -770 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=top}
+C {devices/iopin.sym} -400 -590 0 0 {name=p21 lab=top_replica}
 C {devices/iopin.sym} -400 -580 0 0 {name=p2 lab=vin}
 C {devices/iopin.sym} -400 -560 0 0 {name=p3 lab=vref}
 C {devices/iopin.sym} -400 -540 0 0 {name=p4 lab=vcm}
@@ -53,9 +53,9 @@ C {devices/lab_pin.sym} 600 -180 0 0 {name=l11 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 600 -120 0 0 {name=l12 sig_type=std_logic lab=bottom_sub}
 T {sub-DAC unit} 660 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -150 0 0 {name=C_dummy[27:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 -180 0 0 {name=l13 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 -180 0 0 {name=l13 sig_type=std_logic lab=top_replica}
 C {devices/lab_pin.sym} 720 -120 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {dummy ring, 6 x 10 around 4 x 8} 780 -170 0 0 0.2 0.2 {}
+T {dummy ring, 6 x 10 around 4 x 8, top plates joined as top_replica (about 0.96 pF) so that inn follows inp by alpha of about 0.05} 780 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -150 0 0 {name=MN_top L=0.35 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -180 0 0 {name=l15 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 980 -150 0 0 {name=l16 sig_type=std_logic lab=top_en}
@@ -78,6 +78,27 @@ C {devices/lab_pin.sym} 1100 -400 0 0 {name=l28 sig_type=std_logic lab=top_en}
 C {devices/lab_pin.sym} 1140 -430 0 0 {name=l29 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 1140 -400 0 0 {name=l30 sig_type=std_logic lab=vdd}
 T {dummies of about half size take back the gate's channel charge, NMOS width trimmed in simulation, top plate 3 to 4.5 mV low without them} 1000 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -150 0 0 {name=MN_replica L=0.35 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -180 0 0 {name=l300 sig_type=std_logic lab=top_replica}
+C {devices/lab_pin.sym} 1580 -150 0 0 {name=l301 sig_type=std_logic lab=top_en}
+C {devices/lab_pin.sym} 1620 -120 0 0 {name=l302 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1620 -150 0 0 {name=l303 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1720 -150 0 0 {name=MP_replica L=0.35 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1740 -120 0 0 {name=l304 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1700 -150 0 0 {name=l305 sig_type=std_logic lab=top_en_b}
+C {devices/lab_pin.sym} 1740 -180 0 0 {name=l306 sig_type=std_logic lab=top_replica}
+C {devices/lab_pin.sym} 1740 -150 0 0 {name=l307 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -400 0 0 {name=MN_replica_dummy L=0.35 W=5.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -430 0 0 {name=l308 sig_type=std_logic lab=top_replica}
+C {devices/lab_pin.sym} 1580 -400 0 0 {name=l309 sig_type=std_logic lab=top_en_b}
+C {devices/lab_pin.sym} 1620 -370 0 0 {name=l310 sig_type=std_logic lab=top_replica}
+C {devices/lab_pin.sym} 1620 -400 0 0 {name=l311 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1720 -400 0 0 {name=MP_replica_dummy L=0.35 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1740 -370 0 0 {name=l312 sig_type=std_logic lab=top_replica}
+C {devices/lab_pin.sym} 1700 -400 0 0 {name=l313 sig_type=std_logic lab=top_en}
+C {devices/lab_pin.sym} 1740 -430 0 0 {name=l314 sig_type=std_logic lab=top_replica}
+C {devices/lab_pin.sym} 1740 -400 0 0 {name=l315 sig_type=std_logic lab=vdd}
+T {replica gate, an exact copy of the top-plate gate and its dummies, so its injection lands on top_replica as on top} 1600 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -190 0 0 {name=MP_inv_top_en L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -160 0 0 {name=l31 sig_type=std_logic lab=top_en_b}
 C {devices/lab_pin.sym} 1280 -190 0 0 {name=l32 sig_type=std_logic lab=top_en}
@@ -380,31 +401,3 @@ C {devices/lab_pin.sym} 1520 510 0 0 {name=l267 sig_type=std_logic lab=sub_en_b}
 C {devices/lab_pin.sym} 1480 540 0 0 {name=l268 sig_type=std_logic lab=sub_en}
 C {devices/lab_pin.sym} 1520 570 0 0 {name=l269 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 540 0 0 {name=l270 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 0 1100 0 0 {name=C_wire_top m=1 value=20f}
-C {devices/lab_pin.sym} 0 1070 0 0 {name=l271 sig_type=std_logic lab=top}
-C {devices/lab_pin.sym} 0 1130 0 0 {name=l272 sig_type=std_logic lab=vss}
-T {wire-load estimate, removed once drawn} 60 1080 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 1100 0 0 {name=C_wire_bottom4 m=1 value=18f}
-C {devices/lab_pin.sym} 200 1070 0 0 {name=l273 sig_type=std_logic lab=bottom4}
-C {devices/lab_pin.sym} 200 1130 0 0 {name=l274 sig_type=std_logic lab=vss}
-T {wire-load estimate, removed once drawn} 260 1080 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 1100 0 0 {name=C_wire_bottom3 m=1 value=10f}
-C {devices/lab_pin.sym} 400 1070 0 0 {name=l275 sig_type=std_logic lab=bottom3}
-C {devices/lab_pin.sym} 400 1130 0 0 {name=l276 sig_type=std_logic lab=vss}
-T {wire-load estimate, removed once drawn} 460 1080 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 1100 0 0 {name=C_wire_bottom2 m=1 value=6f}
-C {devices/lab_pin.sym} 600 1070 0 0 {name=l277 sig_type=std_logic lab=bottom2}
-C {devices/lab_pin.sym} 600 1130 0 0 {name=l278 sig_type=std_logic lab=vss}
-T {wire-load estimate, removed once drawn} 660 1080 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 1100 0 0 {name=C_wire_bottom1 m=1 value=4f}
-C {devices/lab_pin.sym} 800 1070 0 0 {name=l279 sig_type=std_logic lab=bottom1}
-C {devices/lab_pin.sym} 800 1130 0 0 {name=l280 sig_type=std_logic lab=vss}
-T {wire-load estimate, removed once drawn} 860 1080 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 1100 0 0 {name=C_wire_bottom0 m=1 value=3f}
-C {devices/lab_pin.sym} 1000 1070 0 0 {name=l281 sig_type=std_logic lab=bottom0}
-C {devices/lab_pin.sym} 1000 1130 0 0 {name=l282 sig_type=std_logic lab=vss}
-T {wire-load estimate, removed once drawn} 1060 1080 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 1100 0 0 {name=C_wire_sub m=1 value=3f}
-C {devices/lab_pin.sym} 1200 1070 0 0 {name=l283 sig_type=std_logic lab=bottom_sub}
-C {devices/lab_pin.sym} 1200 1130 0 0 {name=l284 sig_type=std_logic lab=vss}
-T {wire-load estimate, removed once drawn} 1260 1080 0 0 0.2 0.2 {}

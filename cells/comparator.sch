@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {comparator} -400 -800 0 0 0.2 0.2 {}
-T {Written by cells/draw_comparator.py. Change the sizes there and run make sheets.} -400 -770 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -400 -580 0 0 {name=p2 lab=inn}
 C {devices/ipin.sym} -400 -560 0 0 {name=p3 lab=clk}
@@ -181,19 +180,3 @@ C {devices/lab_pin.sym} 3380 400 0 0 {name=l110 sig_type=std_logic lab=comp}
 C {devices/lab_pin.sym} 3420 430 0 0 {name=l111 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3420 400 0 0 {name=l112 sig_type=std_logic lab=vss}
 T {NAND series NMOS} 3460 380 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 900 0 0 {name=C1 m=1 value=3f}
-C {devices/lab_pin.sym} 0 870 0 0 {name=l113 sig_type=std_logic lab=pre_p}
-C {devices/lab_pin.sym} 0 930 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {wire-load estimate, removed once drawn} 60 880 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 900 0 0 {name=C2 m=1 value=3f}
-C {devices/lab_pin.sym} 200 870 0 0 {name=l115 sig_type=std_logic lab=pre_n}
-C {devices/lab_pin.sym} 200 930 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {wire-load estimate, removed once drawn} 260 880 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 900 0 0 {name=C3 m=1 value=2f}
-C {devices/lab_pin.sym} 400 870 0 0 {name=l117 sig_type=std_logic lab=out_p}
-C {devices/lab_pin.sym} 400 930 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {wire-load estimate, removed once drawn} 460 880 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 900 0 0 {name=C4 m=1 value=2f}
-C {devices/lab_pin.sym} 600 870 0 0 {name=l119 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 600 930 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {wire-load estimate, removed once drawn} 660 880 0 0 0.2 0.2 {}

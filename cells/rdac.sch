@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {resistor sub-DAC} -400 -800 0 0 0.2 0.2 {}
-T {Written by cells/draw_dac.py. Change the sizes there and run make sheets.} -400 -770 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vref}
 C {devices/ipin.sym} -400 -580 0 0 {name=p2 lab=tap_en[7]}
 C {devices/ipin.sym} -400 -560 0 0 {name=p3 lab=tap_en[6]}

@@ -10,7 +10,7 @@
 xclkbuf clk vss vss vdd vdd clk_buf sky130_fd_sc_hd__clkbuf_4
 
 * capacitor DAC
-xdac top vin vref vcm sub sample top_en
+xdac top top_replica vin vref vcm sub sample top_en
 + ref_en[4] ref_en[3] ref_en[2] ref_en[1] ref_en[0]
 + gnd_en[4] gnd_en[3] gnd_en[2] gnd_en[1] gnd_en[0] sub_en vdd vss cap_dac
 
@@ -18,8 +18,13 @@ xdac top vin vref vcm sub sample top_en
 xrdac vref tap_en[7] tap_en[6] tap_en[5] tap_en[4] tap_en[3] tap_en[2] tap_en[1] tap_en[0]
 + sub vdd vss rdac
 
+* comparator strobe, held in reset while sampling
+* The latch stays idle across the edge that releases the top plate, so no kickback of random sign
+* lands on the node being sampled.
+xstrobe clk_buf sample vss vss vdd vdd strobe sky130_fd_sc_hd__or2_1
+
 * comparator and bias
-xcmp top vcm clk_buf vbn comp vdd vss comparator
+xcmp top top_replica strobe vbn comp vdd vss comparator
 xbias ibias vbn vdd vss bias
 
 * SAR controller
@@ -32,6 +37,8 @@ xlogic clk_buf rst_n comp sample top_en
 * estimated wire loads between blocks
 * Until the core is drawn, each net between blocks carries a wire estimate of about 0.1 fF/um of route.
 cw_top top vss 4f
+cw_replica top_replica vss 4f
+cw_strobe strobe vss 3f
 cw_sub sub vss 3f
 cw_comp comp vss 2f
 cw_vbn vbn vss 2f

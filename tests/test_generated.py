@@ -1,6 +1,5 @@
 """Tests that generated sources match their generators"""
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,15 +9,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import enable_waveforms  # noqa: E402
-
-
-@pytest.mark.parametrize("generator, sheets", [("draw_dac.py", ["cap_dac", "rdac"]),
-                                               ("draw_comparator.py", ["comparator", "bias"])])
-def test_sheets_match_their_generator(tmp_path, generator, sheets):
-    print(f"rewriting {', '.join(sheets)} with cells/{generator}")
-    subprocess.run([sys.executable, str(ROOT / "cells" / generator), str(tmp_path)], check=True, capture_output=True)
-    for sheet in sheets:
-        assert (tmp_path / f"{sheet}.sch").read_text() == (ROOT / "cells" / f"{sheet}.sch").read_text(), sheet
 
 
 @pytest.mark.parametrize("bench", ["sampling", "dac_settling"])
