@@ -5,7 +5,11 @@ SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/adc.toml
-CORNERS := tt,ss_1v71_m40C,ff_1v89_85C
+SLOW := ss_1v71_m40C
+FAST := ff_1v89_85C
+CORNERS := tt,$(SLOW),$(FAST)
+CROSSINGS := flow/crossings.toml
+CROSSING_BENCHES := comparator_delay comparator_offset sampling dac_settling
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES := cap_dac rdac comparator bias
@@ -14,9 +18,9 @@ DRAWN := cap_dac comparator
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists drawings logic typ corners mismatch test pytest signoff layout linearity datasheet clean
+.PHONY: all netlists drawings logic typ corners mismatch crossings test pytest signoff layout linearity datasheet clean
 
-all: netlists logic
+all: netlists logic drawings
 
 # Leaf schematics
 netlists: $(NETLISTS)
@@ -40,10 +44,10 @@ build/layout/%.gds: layout/%.tcl
 # SAR logic
 logic: build/sar_logic.spice
 
-build/sar_logic.spice: rtl/sar_logic.sv flow/synth.tcl flow/spice_netlist.py
+build/sar_logic.spice: rtl/sar_logic.sv flow/synth.tcl flow/spice_netlist.py $(CONFIG)
 	@mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -c flow/synth.tcl
-	$(PYTHON) flow/spice_netlist.py build/logic/sar_logic.json sar_logic $@
+	$(PYTHON) flow/spice_netlist.py --extracted $(CONFIG) build/logic/sar_logic.json sar_logic $@
 
 # Typical conversion
 typ: all
@@ -57,9 +61,20 @@ corners: all
 	  $(SIGNOFF) sim $(CONFIG) comparator_offset --corner $(CORNERS) --samples 0 || status=1; \
 	  exit $$status
 
-# Fixed-seed mismatch of the whole converter
+# Fixed-seed mismatch of the whole converter and the front end
 mismatch: all
-	$(SIGNOFF) sim $(CONFIG) adc_dc --corner $(CORNERS) --samples 10
+	@status=0; \
+	  $(SIGNOFF) sim $(CONFIG) adc_dc --corner $(CORNERS) --samples 10 --out build/mismatch/adc_dc || status=1; \
+	  $(SIGNOFF) sim $(CONFIG) comparator_offset --corner $(SLOW),$(FAST) --samples 40 --out build/mismatch/comparator_offset || status=1; \
+	  exit $$status
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings: all
+	@status=0; \
+	  $(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner ss_passives_high,ss_passives_low,ff_passives_high,ff_passives_low \
+	    --at vdd=1.71,1.89 --at temp=-40,85 --samples 0 --out build/crossings/passives || status=1; \
+	  $(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner sf,fs --at temp=-40,85 --samples 0 --out build/crossings/skewed || status=1; \
+	  exit $$status
 
 # Tests and sign-off
 test: pytest signoff
@@ -74,8 +89,17 @@ signoff: all
 	  $(SIGNOFF) run $$config; \
 	done
 
+# Drawn core: draw, check and extract each block in its own configuration
+layout: netlists drawings
+	@status=0; \
+	  for block in $(DRAWN); do \
+	    echo "signoff run signoff/$$block.toml"; \
+	    $(SIGNOFF) run signoff/$$block.toml || status=1; \
+	  done; \
+	  exit $$status
+
 # Parts not built yet
-layout linearity datasheet:
+linearity datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:

@@ -54,14 +54,19 @@ def sampling():
 
 
 def settling():
-    """Code 127 three times: history, one cycle a trial, and four cycles a trial."""
+    """Code 127 three times: history, one cycle a trial, and four cycles a trial.
+
+    quiet keeps the comparator's strobe off while sampling and in the first three cycles of each held
+    trial, so every pass strobes once a trial and the floating top_replica carries the same kickback.
+    """
     trials = [("10000", 0), ("01000", 0), ("01100", 0), ("01110", 0), ("01111", 0), ("01111", 4), ("01111", 6), ("01111", 7)]
-    keys = ["sample", "top_en", "sub_en"] + [f"ref{bit}" for bit in range(5)] + [f"gnd{bit}" for bit in range(5)]
+    keys = ["sample", "top_en", "sub_en", "quiet"] + [f"ref{bit}" for bit in range(5)] + [f"gnd{bit}" for bit in range(5)]
     keys += [f"tap{tap}" for tap in (0, 4, 6, 7)]
     signals = {key: [] for key in keys}
     releases = []
 
-    def cycle(bits=None, tap=0, **levels):
+    def cycle(bits=None, tap=0, held=False, **levels):
+        levels["quiet"] = levels.get("sample", 0) or held
         if bits is not None:
             for bit in range(5):
                 levels[f"ref{bit}"] = bits[4 - bit] == "1"
@@ -78,8 +83,8 @@ def settling():
         cycle(sample=1, top_en=1)
         releases.append(f"{start + 1.5}*tclk")
         for bits, tap in trials:
-            for _ in range(hold):
-                cycle(bits, tap)
+            for repeat in range(hold):
+                cycle(bits, tap, held=repeat < hold - 1)
     cycle(sample=1, top_en=1)
     return "ven_", signals, {"top_en": [(moment, 0) for moment in releases]}
 

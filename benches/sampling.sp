@@ -237,20 +237,23 @@ xbuf_sub_en sub_en_source 0 0 vdd vdd sub_en sky130_fd_sc_hd__buf_2
 xbuf_tap_on vdd 0 0 vdd vdd tap_on sky130_fd_sc_hd__buf_2
 xbuf_tap_off 0 0 0 vdd vdd tap_off sky130_fd_sc_hd__buf_2
 
-* DAC, sub-DAC, comparator with its bias and flip-flop
-xdut top vin vref vcm sub sample top_en
+* DAC, sub-DAC, comparator with its strobe gate, bias and flip-flop
+xdut top top_replica vin vref vcm sub sample top_en
 + ref_en4 ref_en_rest ref_en2 ref_en_rest ref_en_rest
 + gnd_en4 gnd_en_rest gnd_en2 gnd_en_rest gnd_en_rest sub_en vdd 0 cap_dac
 xrdac vref tap_off tap_off tap_off tap_off tap_off tap_off tap_off tap_on sub vdd 0 rdac
 xbias ibias vbn vdd 0 bias
-xcmp top vcm clk vbn comp vdd 0 comparator
+xstrobe clk sample 0 0 vdd vdd strobe sky130_fd_sc_hd__or2_1
+xcmp top top_replica strobe vbn comp vdd 0 comparator
 xreg clk comp vdd 0 0 vdd vdd q sky130_fd_sc_hd__dfrtp_1
 
 * wire-load estimates between blocks, as in the converter
 cw_top top 0 4f
+cw_replica top_replica 0 4f
+cw_strobe strobe 0 3f
 cw_sub sub 0 3f
 
-.save v(top) v(vcm) v(vref)
+.save v(top) v(top_replica) v(vcm) v(vref)
 .tran 0.1n {tedge+46*tclk}
 
 * attenuation from a bottom-plate step of vref 4/32 (bit 2) near vcm
@@ -263,33 +266,38 @@ cw_sub sub 0 3f
 .meas tran vref_pin find v(vref) at={tedge+44.5*tclk-1n}
 .meas tran attenuation param='(step_high-step_low)/(vref_pin*4/32)'
 
+* replica's share of the same step, through the input pair's gate capacitance
+.meas tran replica_step_low find v(top_replica) at={tedge+43.5*tclk-1n}
+.meas tran replica_step_high find v(top_replica) at={tedge+44.5*tclk-1n}
+.meas tran alpha param='(replica_step_high-replica_step_low)/(top_step_high-top_step_low)'
+
 * top-plate restore from the bit-2 offset, time constant from 40 mV to 40 mV / e
 .meas tran restore_start when v(top)={vcm+40m} fall=1 from={tedge+45*tclk}
 .meas tran restore_end when v(top)={vcm+14.715m} fall=1 from={tedge+45*tclk}
 .meas tran top_restore_tau_ns param='(restore_end-restore_start)*1e9'
 
-* top-plate offset after read-back, at the end of clk high in the second read-back cycle
+* top-plate offset against top_replica after read-back, at the end of clk high in the second read-back cycle
 .meas tran top_offset_0v1 find v(top) at={tedge+6.5*tclk-1n}
-.meas tran cm_offset_0v1 find v(vcm) at={tedge+6.5*tclk-1n}
-.meas tran offset_0v1 param='top_offset_0v1-cm_offset_0v1'
+.meas tran replica_offset_0v1 find v(top_replica) at={tedge+6.5*tclk-1n}
+.meas tran offset_0v1 param='top_offset_0v1-replica_offset_0v1'
 .meas tran top_offset_0v7 find v(top) at={tedge+12.5*tclk-1n}
-.meas tran cm_offset_0v7 find v(vcm) at={tedge+12.5*tclk-1n}
-.meas tran offset_0v7 param='top_offset_0v7-cm_offset_0v7'
+.meas tran replica_offset_0v7 find v(top_replica) at={tedge+12.5*tclk-1n}
+.meas tran offset_0v7 param='top_offset_0v7-replica_offset_0v7'
 .meas tran top_offset_0v2 find v(top) at={tedge+18.5*tclk-1n}
-.meas tran cm_offset_0v2 find v(vcm) at={tedge+18.5*tclk-1n}
-.meas tran offset_0v2 param='top_offset_0v2-cm_offset_0v2'
+.meas tran replica_offset_0v2 find v(top_replica) at={tedge+18.5*tclk-1n}
+.meas tran offset_0v2 param='top_offset_0v2-replica_offset_0v2'
 .meas tran top_offset_0v6 find v(top) at={tedge+24.5*tclk-1n}
-.meas tran cm_offset_0v6 find v(vcm) at={tedge+24.5*tclk-1n}
-.meas tran offset_0v6 param='top_offset_0v6-cm_offset_0v6'
+.meas tran replica_offset_0v6 find v(top_replica) at={tedge+24.5*tclk-1n}
+.meas tran offset_0v6 param='top_offset_0v6-replica_offset_0v6'
 .meas tran top_offset_0v3 find v(top) at={tedge+30.5*tclk-1n}
-.meas tran cm_offset_0v3 find v(vcm) at={tedge+30.5*tclk-1n}
-.meas tran offset_0v3 param='top_offset_0v3-cm_offset_0v3'
+.meas tran replica_offset_0v3 find v(top_replica) at={tedge+30.5*tclk-1n}
+.meas tran offset_0v3 param='top_offset_0v3-replica_offset_0v3'
 .meas tran top_offset_0v5 find v(top) at={tedge+36.5*tclk-1n}
-.meas tran cm_offset_0v5 find v(vcm) at={tedge+36.5*tclk-1n}
-.meas tran offset_0v5 param='top_offset_0v5-cm_offset_0v5'
+.meas tran replica_offset_0v5 find v(top_replica) at={tedge+36.5*tclk-1n}
+.meas tran offset_0v5 param='top_offset_0v5-replica_offset_0v5'
 .meas tran top_offset_0v4 find v(top) at={tedge+42.5*tclk-1n}
-.meas tran cm_offset_0v4 find v(vcm) at={tedge+42.5*tclk-1n}
-.meas tran offset_0v4 param='top_offset_0v4-cm_offset_0v4'
+.meas tran replica_offset_0v4 find v(top_replica) at={tedge+42.5*tclk-1n}
+.meas tran offset_0v4 param='top_offset_0v4-replica_offset_0v4'
 
 * errors referred to the input
 .meas tran error_0v1_lsb param='offset_0v1/attenuation/lsb'

@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 600 -120 0 0 {name=l12 sig_type=std_logic lab=bottom_sub
 T {sub-DAC unit} 660 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -150 0 0 {name=C_dummy[27:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -180 0 0 {name=l13 sig_type=std_logic lab=top_replica}
-C {devices/lab_pin.sym} 720 -120 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 -120 0 0 {name=l14 sig_type=std_logic lab=replica_bottom}
 T {dummy ring, 6 x 10 around 4 x 8, top plates joined as top_replica (about 0.96 pF) so that inn follows inp by alpha of about 0.05} 780 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -150 0 0 {name=MN_top L=0.35 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -180 0 0 {name=l15 sig_type=std_logic lab=top}
@@ -401,3 +401,11 @@ C {devices/lab_pin.sym} 1520 510 0 0 {name=l267 sig_type=std_logic lab=sub_en_b}
 C {devices/lab_pin.sym} 1480 540 0 0 {name=l268 sig_type=std_logic lab=sub_en}
 C {devices/lab_pin.sym} 1520 570 0 0 {name=l269 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 540 0 0 {name=l270 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 720 100 0 0 {name=R_replica L=2 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 720 70 0 0 {name=l320 sig_type=std_logic lab=replica_bottom}
+C {devices/lab_pin.sym} 720 130 0 0 {name=l321 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 700 100 0 0 {name=l322 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 100 0 0 {name=C_replica model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 70 0 0 {name=l323 sig_type=std_logic lab=replica_bottom}
+C {devices/lab_pin.sym} 840 130 0 0 {name=l324 sig_type=std_logic lab=vss}
+T {replica's bottom-plate network, about 1 kohm and 0.2 pF, so the replica sees at release what the array sees behind its 1 kohm source and switches, without it top_replica lands 0.3 to 1.5 mV below top} 720 160 0 0 0.2 0.2 {}

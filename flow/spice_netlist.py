@@ -6,6 +6,7 @@ import json
 import os
 import re
 import sys
+import tomllib
 
 CELL_PREFIX = "sky130_fd_sc_hd__"
 SUPPLY_PINS = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
@@ -187,13 +188,34 @@ def cell_lines(module, namer, cell_pins):
     return lines
 
 
-def write_netlist(json_path, top, spice_path, cell_spice):
+def extracted_cells(config_path):
+    """Kit cells that a sign-off configuration simulates from their extracted layouts."""
+    try:
+        with open(config_path, "rb") as handle:
+            config = tomllib.load(handle)
+    except OSError as error:
+        raise NetlistError(f"cannot read {config_path}: {error.strerror}")
+    except tomllib.TOMLDecodeError as error:
+        raise NetlistError(f"{config_path} is not valid TOML: {error}")
+    return {cell.get("name") for cell in config.get("cell", []) if cell.get("parasitics") == "c"}
+
+
+def write_netlist(json_path, top, spice_path, cell_spice, config_path=None):
     cell_pins = read_cell_pins(cell_spice)
     module = read_module(json_path, top)
     namer = NetNamer(module)
     lines = cell_lines(module, namer, cell_pins)
     if not lines:
         raise NetlistError(f"module {top} holds no cells")
+
+    # Refuse kit cells that would run from the kit's plain SPICE
+    # The plain SPICE has no junction areas or wiring and reads about a quarter less power.
+    if config_path:
+        listed = extracted_cells(config_path)
+        missing = sorted({line.split()[-1] for line in lines} - listed)
+        if missing:
+            raise NetlistError(f"{config_path} lists no [[cell]] with parasitics = \"c\" for "
+                               f"{', '.join(missing)}")
 
     header = f".subckt {top} {' '.join(namer.port_order())}"
     text = "\n".join([f"* {top} from {os.path.basename(json_path)}", header]
@@ -210,11 +232,13 @@ def main(argv=None):
     parser.add_argument("spice", help="SPICE file to write")
     parser.add_argument("--cell-spice", default=default_cell_spice(),
                         help="kit SPICE that defines the cells' pin order")
+    parser.add_argument("--extracted", metavar="CONFIG",
+                        help="sign-off configuration that must list every cell used with parasitics = \"c\"")
     args = parser.parse_args(argv)
 
     print(f"writing {args.spice} from {args.json}")
     try:
-        count = write_netlist(args.json, args.top, args.spice, args.cell_spice)
+        count = write_netlist(args.json, args.top, args.spice, args.cell_spice, args.extracted)
     except NetlistError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -65,3 +65,27 @@ def test_bad_input_fails(tmp_path, make_input, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert not spice.exists()
+
+
+def cell_list(path, names):
+    path.write_text("".join(f'[[cell]]\nname = "sky130_fd_sc_hd__{name}"\nparasitics = "c"\n\n' for name in names))
+
+
+def test_listed_cells_pass(tmp_path):
+    config = tmp_path / "listed.toml"
+    cell_list(config, ["inv_1", "dfrtp_1", "nor2_1"])
+    print("tiny netlist against a list of all three of its cells")
+    result = subprocess.run([sys.executable, str(SCRIPT), "--extracted", str(config), str(TINY), "tiny",
+                             str(tmp_path / "tiny.spice")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+
+
+def test_unlisted_cell_fails(tmp_path):
+    config = tmp_path / "listed.toml"
+    cell_list(config, ["inv_1", "dfrtp_1"])
+    print("tiny netlist against a list that lacks nor2_1")
+    result = subprocess.run([sys.executable, str(SCRIPT), "--extracted", str(config), str(TINY), "tiny",
+                             str(tmp_path / "tiny.spice")], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "sky130_fd_sc_hd__nor2_1" in result.stderr
+    assert "inv_1" not in result.stderr
