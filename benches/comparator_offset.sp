@@ -6,6 +6,7 @@
 .param level={0.6}
 .param lsb={vref/256}
 .param offset=0
+.param source=1k
 
 * supplies, references and bias
 vdd vdd 0 {vdd}
@@ -23,7 +24,7 @@ vreference reference 0 {vref}
 
 * input at level through the source impedance of the column
 vin vin_source 0 {level}
-rin vin_source vin 1k
+rin vin_source vin {source}
 
 * trial level of the bottom plates through the reference's source impedance
 vtrial_level level_source 0 {level+offset}

@@ -401,11 +401,11 @@ C {devices/lab_pin.sym} 1520 510 0 0 {name=l267 sig_type=std_logic lab=sub_en_b}
 C {devices/lab_pin.sym} 1480 540 0 0 {name=l268 sig_type=std_logic lab=sub_en}
 C {devices/lab_pin.sym} 1520 570 0 0 {name=l269 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 540 0 0 {name=l270 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 720 100 0 0 {name=R_replica L=2 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 720 70 0 0 {name=l320 sig_type=std_logic lab=replica_bottom}
-C {devices/lab_pin.sym} 720 130 0 0 {name=l321 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 700 100 0 0 {name=l322 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 100 0 0 {name=C_replica model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 840 70 0 0 {name=l323 sig_type=std_logic lab=replica_bottom}
-C {devices/lab_pin.sym} 840 130 0 0 {name=l324 sig_type=std_logic lab=vss}
-T {replica's bottom-plate network, about 1 kohm and 0.2 pF, so the replica sees at release what the array sees behind its 1 kohm source and switches, without it top_replica lands 0.3 to 1.5 mV below top} 720 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2100 -150 0 0 {name=R_replica L=2 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2100 -180 0 0 {name=l320 sig_type=std_logic lab=replica_bottom}
+C {devices/lab_pin.sym} 2100 -120 0 0 {name=l321 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2080 -150 0 0 {name=l322 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 -150 0 0 {name=C_replica model=cap_mim_m3_1 W=22.5 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -180 0 0 {name=l323 sig_type=std_logic lab=replica_bottom}
+C {devices/lab_pin.sym} 2220 -120 0 0 {name=l324 sig_type=std_logic lab=vss}
+T {replica's bottom-plate network, about 1.4 kohm and 0.45 pF (22.5 x 10 um, set on the extracted layout), so the replica sees at release what the array sees behind its 1 kohm source and switches, without it top_replica lands 0.3 to 1.5 mV below top} 2100 -80 0 0 0.2 0.2 {}

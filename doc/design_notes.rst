@@ -96,8 +96,40 @@ Top-plate droop taken for settling error
    at ff but 0.042 LSB at tt, where vcm moved by 20 uV between strobes and the extrapolation
    tripled it, so that reference was dropped. With the larger comparator of commit 62b549f the
    plain bench reads 0.018, 0.011 and 0.027 LSB at tt, ss_1v71_m40C and ff_1v89_85C
-   (``make corners``). The source of the droop at 85 C was not traced, and it belongs in the
-   model's switch error.
+   (``make corners``). The droop is not leakage. An operating point of cap_dac and the
+   comparator at ff_1v89_85C with both gates off draws 7.8 pA from top and the same from
+   top_replica, about 0.2 uV a cycle on either node and common to both. The held pass strobed
+   the comparator four times a trial, and its kickback is what moved the floating nodes (see
+   the next notes).
+
+Replica injection set by the input source
+   With top_replica sampled through an exact copy of the top-plate gate and its dummies, the
+   systematic offset at the input was -0.34, -0.11 and -0.62 LSB at tt, ss_1v71_m40C and
+   ff_1v89_85C (comparator_offset without mismatch, schematic). At the release the array's
+   bottom plates sit behind the 1 kohm input source, so the top plate swings further during the
+   gate's edge and keeps a different share of the channel charge than the ring, whose bottom
+   plates sat on vss. With a 1 ohm source the two nodes differed by 0.12 mV instead of 0.81 mV.
+   Slower gate edges and a PMOS sized for equal channel charge did not change the difference. A
+   replica NMOS dummy widened from 5.4 to 5.95 um centred tt (-0.004 LSB) but left +0.10 and
+   -0.13 LSB at ss_1v71_m40C and ff_1v89_85C. The ring's bottom plates now have their own
+   network of about 1 kohm (res_high_po_0p69, 2 um) and 0.2 pF (a 10 x 10 um MIM) to vss, which
+   gives +0.021, +0.017 and +0.053 LSB. Both gates stay exact copies. The network is matched to
+   the 1 kohm source of the column, so a 100 ohm source gives +0.19 LSB and a 10 kohm source
+   -0.03 LSB at tt (``--at source=...``).
+
+Kickback integrated on the floating replica
+   With top_replica on the comparator's inn, dac_settling read 0.187 LSB at tt, all of it a
+   drift of top_replica in the held pass, which strobed four times a trial and so collected
+   about 38 uV of kickback a strobe more than the measured pass. The held trials now keep the
+   strobe off (quiet) until their last cycle, so both passes strobe once a trial, and the row
+   reads 0.009 LSB at tt.
+
+Comparator delay bench released on a stiff source
+   The first comparator_delay with top_replica on inn released both plates with the bottom
+   plates on the 50 ohm stepped source. Once the replica had its own bottom-plate network, that
+   left -0.58 mV between the nodes at tt and turned the +1 mV step into +0.41 mV, lost at
+   ff_1v89_85C. The bench now samples through the 1 kohm input as the converter does and steps
+   the bottom plates from the trial source, and it prints the input difference at each strobe.
 
 Comparator recovery seen on the top plate
    With an early comparator, dac_settling read 0.13 to 0.17 LSB in B6 at tt, because the
@@ -154,6 +186,59 @@ Top-plate charge lost to the time step
    inputs at the centres of codes 0 and 128). ngspice's default charge tolerance of 10 fC is 9 mV
    on the 1.1 pF top plate, so the step control never saw the charge that coarse steps lost. With
    ``chgtol=1e-16`` for every run the 1 ns run gave 2 and 130, as the 0.1 ns run did, in 5 min 8 s.
+
+Benches
+-------
+
+Sub-DAC unit left on tap 0
+   The first comparator_offset moved 31 units from the input to the trial level and the sub-DAC
+   unit from the input to tap 0, a step of 0.6 V on one unit, so the top plate sat 15.6 mV low
+   and every trial gave the same decision. The sub-DAC unit now takes the trial level too.
+
+Control variable named like a node
+   In the same bench a loop counter called step printed the whole vector of the circuit node
+   step, and the log grew to 20,000 lines. The counter is now count and the node trial_level.
+
+Strobe-length fault without a drawable slip
+   The planted fault that drew the strobe switch 1.5 um long changed only the schematic. Once the
+   comparator was drawn, the converter benches simulated its layout, and the same slip in the
+   layout script left the switch's source and gate unconnected, so LVS failed before any bench
+   ran. The fault is now the latch inputs drawn as pfet_01v8 in place of pfet_01v8_lvt, in the
+   schematic and the layout alike, which matches in LVS and gives 11.2 ns at ss_1v71_m40C.
+
+Layout
+------
+
+MIM bottom-plate spacing
+   The first cap_dac pitch of 6.3 x 5.4 um broke the 1.2 um spacing of the MIM bottom plates
+   (capm.2b). The units are turned 90 degrees on a 5.6 x 7.0 um pitch, which also brought the
+   block from 37.7 to 35.6 um wide.
+
+Bottom-plate contacts with no cut
+   The generator's via3 on the MIM bottom plate is 0.17 um wide, under the 0.32 um minimum, so
+   Magic wrote no cut and every unit's contact strip floated in extraction. A full-width via3 is
+   painted over each strip.
+
+Weight error from the ring
+   The first placement read 0.113 LSB of weight error at tt, because all four corners and six of
+   eight end places of the inner array belonged to bit 4. A unit beside the ring loses up to
+   0.31 fF of coupling to the top plate. Sharing corners, sides and ends by weight brought the
+   error to 0.030 to 0.041 LSB.
+
+Devices placed by their bounding box
+   The generator centres a device's bounding box, not its diffusion, so comparator devices with
+   gate contacts on one side were drawn about 0.16 um off and broke the diffusion-to-tap
+   spacing. Devices are placed by their measured diffusion centre.
+
+Comparator decision lost to clock coupling
+   The clock track first ran beside out_n only (0.78 fF against 0.10 fF on out_p), and the
+   extracted comparator lost its -1 mV decision at every corner. The clock now crosses both
+   outputs equally (1.02 and 0.99 fF).
+
+Loads left unsplit
+   The diode loads M4 and M5 are single 1.2 x 4 um fingers, mirrored with end dummies rather than
+   interleaved. Split into 0.6 um fingers they fall into another model bin, which raised the gain
+   from 4.65 to 4.90 and moved the preamp output by 23 mV at ss_1v71_m40C.
 
 Build
 -----

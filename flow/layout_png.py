@@ -10,6 +10,7 @@ gds = os.environ["LAYOUT_GDS"]
 layer_file = os.environ["LAYOUT_LYP"]
 png = os.environ["LAYOUT_PNG"]
 size = int(os.environ.get("LAYOUT_SIZE", "640"))
+width = int(os.environ.get("LAYOUT_WIDTH", str(size)))
 
 # Load the layout with the platform colours
 view = lay.LayoutView()
@@ -33,6 +34,6 @@ while not iterator.at_end():
     iterator.next()
 
 # Write the picture
-view.save_image(png, size, size)
+view.save_image(png, width, size)
 print(f"wrote {png} ({os.path.getsize(png)} bytes)")
 sys.exit(0)

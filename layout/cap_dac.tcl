@@ -478,11 +478,13 @@ for {set row 0} {$row < 9} {incr row} {
 
 # Replica bottom-plate network at the ring's upper right corner
 # The resistor stands between the ring and the vss strip, and the capacitor
-# lies over the free end of the gate rows, clear of the top-plate bar, so that
-# replica_bottom stays a few um long and far from top and the bit tracks.
+# lies over the free right end of the gate rows.  replica_bottom then runs a
+# few um, far from top, the bit tracks and the replica's own wires.
 set replica_join_y [expr {[unit_y 9] + 1.93}]
 set resistor_x 33.75
 set resistor_y [expr {$replica_join_y - 2.6}]
+
+# Replica resistor with its guard ring
 # device_cell merges the generic ruleset over the generator's own values, so
 # the kit's resistor to guard ring spacing (poly.9) is given back here.
 device_cell cap_dac_replica_resistor sky130_fd_pr__res_high_po_0p69 \
@@ -497,23 +499,27 @@ via12 $vss_strip [expr {$resistor_y - 3.645}]
 # Join the upper end to the ring
 via12 $resistor_x $replica_join_y
 via23 $resistor_x $replica_join_y
-rect metal3 [expr {[unit_x 5] + 2.1}] [expr {$replica_join_y - 0.25}] [expr {$resistor_x + 0.17}] [expr {$replica_join_y + 0.25}]
+rect metal3 [expr {[unit_x 5] + 2.1}] [expr {$replica_join_y - 0.25}] [expr {$resistor_x + 0.85}] [expr {$replica_join_y + 0.25}]
 
 # Replica capacitor, turned so that its bottom-plate contact faces up
-# Turned, its metal3 plate spans x -5.2 to 5.2 and y -5.895 to 5.89, its capm
-# spans y -5.695 to 4.305, and its plate contact strip lies at y 5.54 to 5.87.
-# The plate keeps 1.2 um from the ring's plates (capm.2b).
-device_cell cap_dac_replica_cap sky130_fd_pr__cap_mim_m3_1 {w 10 l 10}
+# Turned, its metal3 plate spans x -5.2 to 5.2 and y -12.145 to 12.14, and its
+# plate contact strip lies at y 11.79 to 12.12. It sits 3.2 um above the ring
+# rather than the 1.2 um of capm.2b, which keeps the network's own coupling
+# under 0.01 fF to top and 0.2 fF to top_replica.
+device_cell cap_dac_replica_cap sky130_fd_pr__cap_mim_m3_1 {w 22.5 l 10}
 set replica_cap_x 33.5
-set replica_cap_y [expr {[unit_y 9] + 2.895 + 1.2 + 5.895}]
+set replica_cap_y [expr {[unit_y 9] + 2.895 + 3.2 + 12.145}]
 place cap_dac_replica_cap $replica_cap_x $replica_cap_y 270
-rect metal4 [expr {$replica_cap_x - 5.14}] [expr {$replica_cap_y + 5.52}] [expr {$replica_cap_x + 5.14}] [expr {$replica_cap_y + 5.89}]
-rect via3 [expr {$replica_cap_x - 5.0}] [expr {$replica_cap_y + 5.535}] [expr {$replica_cap_x + 5.0}] [expr {$replica_cap_y + 5.855}]
-via23 $vss_strip [expr {$replica_cap_y + 5.0}]
 
-# Capm plate down to the ring
-via34 33.0 $replica_join_y
-rect metal4 32.8 $replica_join_y 33.2 [expr {$replica_cap_y - 5.3}]
+# Plate contact on a full-width via3, as on the units, and the plate to vss
+rect metal4 [expr {$replica_cap_x - 5.14}] [expr {$replica_cap_y + 11.77}] [expr {$replica_cap_x + 5.14}] [expr {$replica_cap_y + 12.14}]
+rect via3 [expr {$replica_cap_x - 5.0}] [expr {$replica_cap_y + 11.785}] [expr {$replica_cap_x + 5.0}] [expr {$replica_cap_y + 12.105}]
+via23 $vss_strip [expr {$replica_cap_y + 11.25}]
+
+# Capm plate down to the resistor's joint
+set replica_drop_x [expr {$resistor_x + 0.6}]
+via34 $replica_drop_x $replica_join_y
+rect metal4 [expr {$replica_drop_x - 0.2}] $replica_join_y [expr {$replica_drop_x + 0.2}] [expr {$replica_cap_y - 11.55}]
 
 # Replica top plates
 # Rows 0 and 9 join on metal4 and the side columns on metal5, because each
@@ -568,7 +574,7 @@ foreach name {ntap_low ntap_high} {
 rect nwell 0.0 [expr {$gy(ntap_low) - 0.45}] [expr {$right + 0.2}] [expr {$gy(ntap_high) + 0.45}]
 
 # Supply strips past the array
-rect metal2 [expr {$vss_strip - 0.25}] 0 [expr {$vss_strip + 0.25}] [expr {$gy(ptap_high) + 0.3}]
+rect metal2 [expr {$vss_strip - 0.25}] 0 [expr {$vss_strip + 0.25}] [expr {max($gy(ptap_high) + 0.3, $replica_cap_y + 11.6)}]
 rect metal2 [expr {$global_slot(vdd) - 0.17}] [expr {$high_bank_top - 0.3}] [expr {$global_slot(vdd) + 0.17}] [expr {$gy(ntap_high) + 0.3}]
 via23 $global_slot(vdd) [expr {$high_bank_top - 0.1}]
 
