@@ -69,6 +69,11 @@ xloadr ready 0 0 vdd_load vdd_load loadr sky130_fd_sc_hd__inv_1
 * KLU took a quarter less time than the default solver on this converter, with the same codes.
 .options klu
 
+* tolerances for the floating top plates
+* A floating node keeps every Newton error as charge, so reltol is ten times tighter than the default.
+* trtol is ten times looser to keep the time step where the default left it.
+.options reltol=1e-4 trtol=70
+
 .control
 save v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(ready) v(vin_source)
 + v(vdd) i(vdd) v(vref_source) i(vref) v(vcm_source) i(vcm) v(clk_source) i(vclk) v(rst_source) i(vrst) v(ibias)

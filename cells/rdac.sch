@@ -17,40 +17,40 @@ C {devices/ipin.sym} -400 -440 0 0 {name=p9 lab=tap_en[0]}
 C {devices/iopin.sym} -400 -420 0 0 {name=p10 lab=sub}
 C {devices/iopin.sym} -400 -400 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} -400 -380 0 0 {name=p12 lab=vss}
-T {res_high_po 0.69 x 25.4 um, 12.5 kohm at tt and 13.6 kohm at ss_1v71_m40C, under the 15 kohm settling limit} 0 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 0 0 0 {name=R0 L=25.4 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {res_high_po 0.69 x 16 um, about 7.9 kohm at tt, so tap 4 settles within 0.05 LSB at slow transistors, high-resistance passives, 85 C and 1.71 V, where 25.4 um left 0.052 LSB} 0 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 0 0 0 {name=R0 L=16 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=tap1}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 120 0 0 0 {name=R1 L=25.4 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 120 0 0 0 {name=R1 L=16 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 120 -30 0 0 {name=l4 sig_type=std_logic lab=tap2}
 C {devices/lab_pin.sym} 120 30 0 0 {name=l5 sig_type=std_logic lab=tap1}
 C {devices/lab_pin.sym} 100 0 0 0 {name=l6 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 240 0 0 0 {name=R2 L=25.4 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 240 0 0 0 {name=R2 L=16 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 240 -30 0 0 {name=l7 sig_type=std_logic lab=tap3}
 C {devices/lab_pin.sym} 240 30 0 0 {name=l8 sig_type=std_logic lab=tap2}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l9 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 360 0 0 0 {name=R3 L=25.4 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 360 0 0 0 {name=R3 L=16 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 360 -30 0 0 {name=l10 sig_type=std_logic lab=tap4}
 C {devices/lab_pin.sym} 360 30 0 0 {name=l11 sig_type=std_logic lab=tap3}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 480 0 0 0 {name=R4 L=25.4 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 480 0 0 0 {name=R4 L=16 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 480 -30 0 0 {name=l13 sig_type=std_logic lab=tap5}
 C {devices/lab_pin.sym} 480 30 0 0 {name=l14 sig_type=std_logic lab=tap4}
 C {devices/lab_pin.sym} 460 0 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 600 0 0 0 {name=R5 L=25.4 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 600 0 0 0 {name=R5 L=16 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l16 sig_type=std_logic lab=tap6}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l17 sig_type=std_logic lab=tap5}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 720 0 0 0 {name=R6 L=25.4 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 720 0 0 0 {name=R6 L=16 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l19 sig_type=std_logic lab=tap7}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l20 sig_type=std_logic lab=tap6}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l21 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 840 0 0 0 {name=R7 L=25.4 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 840 0 0 0 {name=R7 L=16 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 -30 0 0 {name=l22 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 840 30 0 0 {name=l23 sig_type=std_logic lab=tap7}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {0.84/0.15 gates, a few kohm against the 25 kohm source resistance of tap 4} 0 120 0 0 0.2 0.2 {}
+T {0.84/0.15 gates, a few kohm against the 16 kohm source resistance of tap 4} 0 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MN_tap0 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l26 sig_type=std_logic lab=tap_en[0]}

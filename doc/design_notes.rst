@@ -131,6 +131,14 @@ Comparator delay bench released on a stiff source
    ff_1v89_85C. The bench now samples through the 1 kohm input as the converter does and steps
    the bottom plates from the trial source, and it prints the input difference at each strobe.
 
+Sub-DAC tap slow at 85 C with high-resistance passives
+   ``make crossings`` at commit 064a320 read 0.052 and 0.053 LSB of dac_settling at 85 C and
+   1.71 V with slow or fast transistors and high-resistance passives, against 0.05 LSB, mostly in
+   B2, where tap 4 of the string (about 25 kohm of source resistance) first drives the sub-DAC
+   unit. The string's resistors are now 16 um long instead of 25.4 um (about 7.9 kohm each at
+   tt, 5 uW more from vref), and the two cases read 0.042 and 0.031 LSB. The slow case is held by
+   the own row dac_settling_hot.
+
 Comparator recovery seen on the top plate
    With an early comparator, dac_settling read 0.13 to 0.17 LSB in B6 at tt, because the
    preamp's starved diode load was still recovering and coupled onto the top plate. The final

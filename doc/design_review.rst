@@ -121,3 +121,83 @@ Second review
        design sigma.
      - comparator_offset over 40 draws at tt and without mismatch at every corner, sampling's
        attenuation at every corner. Listed as open.
+
+Third review
+------------
+
+The third table holds the cases found when the first cut was run at the crossings of the
+specification's ranges and its CPU time was measured. Each was checked by the run named with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-11
+     - The offset budget at the input left out the top-plate gate's charge injection, which has a
+       fixed sign and moved the input by +0.13 to +0.42 LSB, so about 1 % of the converters in a
+       column would read two codes off at a code centre.
+     - serious
+     - The comparator's inn is top_replica, the dummy ring's top plates sampled through an exact
+       copy of the top-plate gate at the same edge. The ring's bottom plates have their own
+       network of about 1.4 kohm and 0.45 pF, so the replica sees at release what the array
+       sees behind its 1 kohm source (design notes). The systematic offset at the input is held
+       to 0.1 LSB at every corner.
+     - comparator_offset prints offset_at_input_lsb, held by the own row offset_at_input at every
+       corner and run at every crossing by ``make crossings``. ``make mismatch`` records the
+       mean and sigma at the input at ss_1v71_m40C and ff_1v89_85C.
+   * - DR-12
+     - comparator_delay lost its -1 mV decision at 85 C and 1.71 V at every process, because the
+       bench drove inp through 2 kohm and 1.1 pF, far slower than the DAC drives the top plate.
+     - serious (bench)
+     - The bench samples the input through 1 kohm onto the real cap_dac, releases top and
+       top_replica together, and steps the bottom plates from a 50 ohm source, so the input
+       reaches the comparator through the array's own capacitance and inn is top_replica. It
+       prints the input difference at each strobe.
+     - comparator_delay at every corner and at every crossing (``make crossings``).
+   * - DR-13
+     - dac_settling read 0.125 to 0.186 LSB at the 85 C, 1.71 V crossings, all in B6 at about
+       50 LSB of residue, where the comparator's input charge moves the top plate.
+     - minor
+     - The row is judged on v(top) - v(top_replica) in the trials that end within 4 LSB of the
+       input (B7, B2, B1, B0), and the held reference strobes once a trial like the measured
+       pass.
+     - dac_settling at every corner and crossing.
+   * - DR-14
+     - A small replica follows inp through the input pair's gate capacitance, 0.22 to 0.26 of
+       each step with one or two units, which costs more offset at the input than it removes.
+     - serious
+     - top_replica is the 28 units of the dummy ring, about 1.1 pF extracted.
+     - sampling prints alpha at every corner.
+   * - DR-15
+     - Each node samples its own kT/C noise, which .noise of the comparator misses.
+     - minor
+     - The model adds both nodes' kT/C, labelled as an estimate.
+     - model_linearity (not built yet, listed).
+   * - DR-16
+     - With the replica on inn, a strobe in S1 would fall on the edge that releases the top
+       plate, and a decision of random sign would kick the node being sampled.
+     - serious
+     - The comparator's strobe is the clock ORed with sample (a kit or2 in the converter
+       netlist), so the latch stays in reset through sampling.
+     - sampling and comparator_offset release the plates with the strobe gated as in the
+       converter; offset_at_input at every corner.
+   * - DR-17
+     - A scaled replica gate with half-size dummies under 0.84 um falls into other model bins,
+       and a 5 % share error is the whole 0.1 LSB budget.
+     - serious
+     - The replica gate and its dummies are exact copies, drawn side by side with the top-plate
+       gate.
+     - offset_at_input at every corner and crossing; LVS of cap_dac.
+   * - DR-18
+     - The CPU budget did not close. adc_dc took 27 to 30 minutes a corner, and six such runs
+       with the extracted core exceed CI's 30 minutes.
+     - serious
+     - The converter benches' tolerances were chosen by comparison with a fine reference at tt
+       and ss_1v71_m40C (design notes).
+     - The closing note of each change gives the adc_dc time at tt and the fresh-clone
+       ``.ci/run`` time.
