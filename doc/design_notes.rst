@@ -233,6 +233,16 @@ Weight error from the ring
    0.31 fF of coupling to the top plate. Sharing corners, sides and ends by weight brought the
    error to 0.030 to 0.041 LSB.
 
+Replica resistor's guard ring too close
+   The first R_replica failed Magic's full rules in 81 places (poly.9), because the script's
+   generic device settings overrode the resistor generator's own spacing and put the guard ring
+   0.2 um from the poly. The resistor now takes ``res_diff_spacing 0.48``.
+
+Replica capacitor's plate contact without a cut
+   The via3 first drawn on C_replica's bottom-plate strip was 0.30 um tall, too short for a
+   cut, so the strip floated with 0.46 fF to replica_bottom while LVS still matched. It is
+   0.32 um, as on the units.
+
 Devices placed by their bounding box
    The generator centres a device's bounding box, not its diffusion, so comparator devices with
    gate contacts on one side were drawn about 0.16 um off and broke the diffusion-to-tap
@@ -247,6 +257,24 @@ Loads left unsplit
    The diode loads M4 and M5 are single 1.2 x 4 um fingers, mirrored with end dummies rather than
    interleaved. Split into 0.6 um fingers they fall into another model bin, which raised the gain
    from 4.65 to 4.90 and moved the preamp output by 23 mV at ss_1v71_m40C.
+
+Transient tolerances of adc_dc
+   The top plate and top_replica float during the bit trials, so every Newton error stays on
+   them as charge. adc_dc sets ``.options reltol=1e-4 trtol=70`` on top of ``chgtol=1e-16`` and
+   KLU, which tightens Newton convergence tenfold and leaves the step count where the default left
+   it. The first 1.2 us of the bench were compared with a run of 0.1 ns maximum step and reltol
+   1e-4, on v(top) - v(top_replica) at all 28 strobes and on the power over conversions 1 and 2,
+   by hand runs of the deck that ``signoff sim signoff/adc.toml adc_dc`` writes, at the sources of
+   commit e0c36fa. On the extracted cap_dac and comparator the setting stayed within 9.5 uV and
+   0.055 % at tt and within 10.3 uV and 0.058 % at ss_1v71_m40C, with the same codes. The default
+   tolerances gave 82 uV at tt on the schematic core. ``trtol=20`` halves the time but moved the
+   power by +0.10 % at tt and -0.13 % at ss_1v71_m40C (and the strobes by 67 uV on the schematic
+   core), so the earlier 13 min 27 s with trtol = 20 does not hold for this converter. A 3 or
+   5 ns maximum step, ``chgtol=1e-15`` and ``bypass=1`` moved the strobes by 31 uV to 1 mV, and
+   bypass changed a code. No setting that passes runs faster than the default, so one adc_dc run
+   at tt costs about 22 min of CPU on the extracted core (24 min 41 s of wall time on a loaded
+   machine), above the 15 min aim. About 65 % of the time points fall within 50 ps of the clock
+   edges.
 
 Build
 -----
