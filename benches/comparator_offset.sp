@@ -4,7 +4,6 @@
 .param tedge={10n}
 .param tq={0.3n}
 .param level={0.6}
-.param lsb={vref/256}
 .param offset=0
 .param source=1k
 
@@ -61,7 +60,8 @@ let high = 0.016
 let count = 0
 
 * bisect over +-16 mV at the input, one decision a trial
-* The flip-flop output after the edge that ends B7 holds the first strobe's decision.
+* The flip-flop output after the edge that ends B7 holds the first strobe's decision. The input
+* difference is read at 93 ns, just before that strobe at tedge + 2.5 tclk.
 while count < 14
   let middle = (low + high) / 2
   alterparam offset = $&middle

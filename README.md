@@ -44,17 +44,17 @@ run in the last column, and the commands were run from the project root at the c
 
 | Row | Limit | tt | ss_1v71_m40C | ff_1v89_85C | Source | Status | Run |
 |---|---|---|---|---|---|---|---|
-| Code error, twelve DC inputs, LSB (dc_code_error_typ, dc_code_error) | at most 1.5 | @CE_TT@ | @CE_SS@ | @CE_FF@ | extracted core | @CE_STATUS@ | A |
-| Power at 3 MS/s, uW (power) | at most 200 at tt | @PW_TT@ | @PW_SS@ | @PW_FF@ | extracted core | met | A |
-| Comparator offset sigma, 40 draws, mV (comparator_offset_sigma) | at most 2 | @SIG_TT@ | 0.99 | 1.13 | extracted core | met | C, B |
-| Comparator offset sigma, stretch, mV | at most 1 | @SIG_TT@ | 0.99 | 1.13 | extracted core | missed (stretch) | C, B |
-| Systematic offset at the input, no mismatch, LSB (own row offset_at_input) | at most 0.1 | @OFF_TT@ | @OFF_SS@ | @OFF_FF@ | extracted core | met | D |
-| Comparator decision, 1 mV after 200 mV of opposite history, ns (comparator_delay) | at most 5 at ss | @DL_TT@ | @DL_SS@ | @DL_FF@ | extracted core | met | D |
-| Input-dependent sampled error, 0.1 to 0.7 V, LSB (sampled_error) | at most 0.5 | @SE_TT@ | @SE_SS@ | @SE_FF@ | extracted core | met | D |
-| Top-plate restore time constant, ns (own row top_restore_tau) | at most 3 at ss | @TAU_TT@ | @TAU_SS@ | @TAU_FF@ | extracted core | met | D |
-| Top-plate error at the strobe, LSB (own rows dac_settling, dac_settling_hot) | at most 0.05 | @DS_TT@ | @DS_SS@ | @DS_FF@ | extracted core | met | D |
-| Attenuation a of the top plate | | @A_TT@ | @A_SS@ | @A_FF@ | extracted core | measured | D |
-| Share alpha of a top-plate step seen on top_replica | | @AL_TT@ | @AL_SS@ | @AL_FF@ | extracted core | measured | D |
+| Code error, twelve DC inputs, LSB (dc_code_error_typ, dc_code_error) | at most 1.5 | 0 | 0 | 0 | extracted core | met | A |
+| Power at 3 MS/s, uW (power) | at most 200 at tt | 153.0 | 136.2 | 176.4 | extracted core | met | A |
+| Comparator offset sigma, 40 draws, mV (comparator_offset_sigma) | at most 2 at tt | 0.98 | 0.99 | 1.13 | extracted core | met | C, B |
+| Comparator offset sigma, stretch, mV (comparator_offset_sigma_stretch) | at most 1 at tt | 0.98 | 0.99 | 1.13 | extracted core | met at tt, not at ff_1v89_85C (stretch) | C, B |
+| Systematic offset at the input, no mismatch, LSB (own row offset_at_input) | at most 0.1 | 0.032 | 0.050 | 0.031 | extracted core | met | D |
+| Comparator decision, 1 mV after 200 mV of opposite history, ns (comparator_delay) | at most 5 at ss | 1.97 | 2.86 | 1.47 | extracted core | met | D |
+| Input-dependent sampled error, 0.1 to 0.7 V, LSB (sampled_error) | at most 0.5 | 0.009 | 0.013 | 0.004 | extracted core | met | D |
+| Top-plate restore time constant, ns (own row top_restore_tau) | at most 3 at ss | 1.05 | 2.43 | 0.73 | extracted core | met | D |
+| Top-plate error at the strobe, LSB (own rows dac_settling, dac_settling_hot) | at most 0.05 | 0.002 | 0.002, and 0.042 at 85 C | 0.005 | extracted core | met | D |
+| Attenuation a of the top plate | | 0.834 | 0.857 | 0.814 | extracted core | measured | D |
+| Share alpha of a top-plate step seen on top_replica | | 0.086 | 0.080 | 0.095 | extracted core | measured | D |
 | Capacitance of top and top_replica, block alone, fF | | 1258.6, 1116.0 | 1438.6, 1273.0 | 1092.4, 970.5 | extracted cap_dac | measured | E |
 | Capacitor weight error, LSB (cap_dac's own row weight_error) | at most 0.1 | 0.035 | 0.030 | 0.041 | extracted cap_dac | met | E |
 | Preamp gain (comparator's own row preamp_gain) | at least 4 | 4.72 | 4.60 | 4.73 | extracted comparator | met | F |
@@ -71,31 +71,32 @@ run in the last column, and the commands were run from the project root at the c
 |---|---|---|
 | A | `signoff sim signoff/adc.toml adc_dc --corner tt,ss_1v71_m40C,ff_1v89_85C --samples 10`, the first step of `make mismatch` (its runs without mismatch) | e0c36fa |
 | B | `signoff sim signoff/adc.toml comparator_offset --corner ss_1v71_m40C,ff_1v89_85C --samples 40`, the second step of `make mismatch` | e0c36fa |
-| C | `signoff sim signoff/adc.toml comparator_offset --corner tt` | e0c36fa |
+| C | `bash .ci/run` on a fresh clone with an empty HOME, its comparator_offset_sigma row | 53aef17, whose sources are those of e0c36fa |
 | D | `signoff sim signoff/adc.toml comparator_delay comparator_offset sampling dac_settling --corner tt,ss_1v71_m40C,ff_1v89_85C --samples 0`, the short benches of `make corners` | e0c36fa |
 | E | `signoff run signoff/cap_dac.toml` | e0c36fa |
 | F | `signoff run signoff/comparator.toml` | e0c36fa |
 | G | `signoff sim signoff/adc.toml logic_reset logic_flow --corner tt` (2 min 21 s) | e0c36fa |
 
-@CODES@
+Without mismatch the twelve codes of run A are the ideal ones at all three corners (128, 127,
+252, 3, 223, 31, 192, 32, 159, 63, 100 and 64 for inputs at the centres of those codes).
 
 ### Mismatch
 
 `make mismatch` runs adc_dc on ten fixed seeds at each corner and comparator_offset with 40
-draws at the slow and fast corners (runs A and B, @MM_WALL@ of wall time on 8 cores shared with
-other runs).
+draws at the slow and fast corners (runs A and B). The offset at tt comes from the 40 draws of
+run C. @MM_WALL@
 
 | Corner | Worst code error over ten draws, LSB | Offset at the input, mean, LSB | Offset at the input, sigma, LSB |
 |---|---|---|---|
-| tt | @MM_TT@ | @MMO_TT@ | @MMS_TT@ |
+| tt | @MM_TT@ | -0.039 | 0.403 |
 | ss_1v71_m40C | @MM_SS@ | -0.056 | 0.397 |
 | ff_1v89_85C | @MM_FF@ | +0.021 | 0.485 |
 
 The offset at the input is the trip point of the sampled front end (cap_dac, comparator and
 their strobe gate) referred to the bottom plates, so it holds the comparator's offset through a
 (1 - alpha), the gates' injection and the kickback. Its sigma is what still limits a column of
-converters: mean plus three sigma is about 1.5 LSB at ff_1v89_85C, at the edge of the 1.5 LSB
-code-error row, and that case stands in signoff/pending.
+converters: mean plus three sigma is 1.48 LSB at ff_1v89_85C, inside the 1.5 LSB code-error row
+but above the design's 1.2 LSB, and that case stands in signoff/pending.
 
 ### Crossings
 
