@@ -84,13 +84,17 @@ Without mismatch the twelve codes of run A are the ideal ones at all three corne
 
 `make mismatch` runs adc_dc on ten fixed seeds at each corner and comparator_offset with 40
 draws at the slow and fast corners (runs A and B). The offset at tt comes from the 40 draws of
-run C. @MM_WALL@
+run C. Run A took 130 min 53 s of wall time on 8 cores shared with other runs. Its
+ff_1v89_85C draws were stopped to share the cores, so draws 1 to 4 there come from
+`signoff sim signoff/adc.toml adc_dc --corner ff_1v89_85C --samples 4` and draws 5 to 10 from
+the decks that run A wrote, run by hand with ngspice and `python3 -m kompensation.adc_dc`. Both
+use the same fixed seed for each draw.
 
 | Corner | Worst code error over ten draws, LSB | Offset at the input, mean, LSB | Offset at the input, sigma, LSB |
 |---|---|---|---|
-| tt | @MM_TT@ | -0.039 | 0.403 |
-| ss_1v71_m40C | @MM_SS@ | -0.056 | 0.397 |
-| ff_1v89_85C | @MM_FF@ | +0.021 | 0.485 |
+| tt | 1 (4 of 10 draws read one code off) | -0.039 | 0.403 |
+| ss_1v71_m40C | 1 (4 of 10 draws read one code off) | -0.056 | 0.397 |
+| ff_1v89_85C | 1 (6 of 10 draws read one code off) | +0.021 | 0.485 |
 
 The offset at the input is the trip point of the sampled front end (cap_dac, comparator and
 their strobe gate) referred to the bottom plates, so it holds the comparator's offset through a
