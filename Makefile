@@ -9,14 +9,23 @@ SLOW := ss_1v71_m40C
 FAST := ff_1v89_85C
 CORNERS := tt,$(SLOW),$(FAST)
 CROSSINGS := flow/crossings.toml
-CROSSING_BENCHES := comparator_delay comparator_offset sampling dac_settling
+CROSSING_BENCHES := comparator_delay comparator_offset front_end_offset sampling dac_settling
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LINEARITY_DRAWS := 300
+LONG_SPECTRUM := 65536
+DATASHEET_BENCHES := comparator_delay comparator_offset front_end_offset sampling
 LEAVES := cap_dac rdac comparator bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 DRAWN := cap_dac comparator
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 export TMPDIR ?= /tmp
+
+# Record a run's command, commit and exit status for the datasheet
+define stamp
+mkdir -p build/stamps; \
+  printf 'command: %s\ncommit: %s\nstatus: %s\n' "$(1)" "$$(git describe --always --dirty --abbrev=7)" "$$status" > build/stamps/$(2).txt
+endef
 
 .PHONY: all netlists drawings logic typ corners mismatch crossings test pytest signoff layout linearity datasheet clean
 
@@ -58,7 +67,7 @@ typ: all
 corners: all
 	@status=0; \
 	  $(SIGNOFF) sim $(CONFIG) adc_dc comparator_delay sampling dac_settling --corner $(CORNERS) || status=1; \
-	  $(SIGNOFF) sim $(CONFIG) comparator_offset --corner $(CORNERS) --samples 0 || status=1; \
+	  $(SIGNOFF) sim $(CONFIG) comparator_offset front_end_offset --corner $(CORNERS) --samples 0 || status=1; \
 	  exit $$status
 
 # Fixed-seed mismatch of the whole converter and the front end
@@ -83,11 +92,14 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config; \
-	done
+	@status=0; \
+	  for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    echo "signoff run $$config"; \
+	    $(SIGNOFF) run $$config || status=$$?; \
+	  done; \
+	  $(call stamp,make signoff,signoff); \
+	  exit $$status
 
 # Drawn core: draw, check and extract each block in its own configuration
 layout: netlists drawings
@@ -98,9 +110,24 @@ layout: netlists drawings
 	  done; \
 	  exit $$status
 
-# Parts not built yet
-linearity datasheet:
-	@echo "make $@: not built yet, see signoff/pending"; exit 1
+# Model linearity, more draws and a long spectrum, outside CI
+linearity: all
+	@status=0; \
+	  MODEL_SINE_SAMPLES=$(LONG_SPECTRUM) $(SIGNOFF) sim $(CONFIG) model_linearity --corner $(CORNERS) \
+	    --samples $(LINEARITY_DRAWS) --out build/linearity || status=$$?; \
+	  $(call stamp,make linearity,linearity); \
+	  exit $$status
+
+# Datasheet from the sign-off run, the linearity run and the block benches at each corner
+# A missed row still leaves its figures, so each run's failure is recorded and the sheet is still written.
+datasheet: all
+	@test -f build/stamps/signoff.txt || $(MAKE) signoff || true
+	@test -f build/stamps/linearity.txt || $(MAKE) linearity || true
+	@status=0; \
+	  $(SIGNOFF) sim $(CONFIG) $(DATASHEET_BENCHES) --corner $(CORNERS) --samples 0 --out build/datasheet/corners || status=$$?; \
+	  $(call stamp,make datasheet (block benches at each corner),corners); \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib; \
+	  $(PYTHON) -m kompensation.datasheet
 
 clean:
 	rm -rf build

@@ -1,13 +1,17 @@
-* comparator_offset: trip point of the sampled front end by bisection
+* comparator_offset: trip point of the comparator on plate-sized floating inputs, by bisection
 
 .param tclk={1/30e6}
 .param tedge={10n}
 .param tq={0.3n}
-.param level={0.6}
 .param offset=0
-.param source=1k
 
-* supplies, references and bias
+* comparator and bias, first of the instances
+* A seed draws mismatch in the order of the instances, so with these two first the comparator has
+* the same draw as in the model's block-parameter deck.
+xcmp top top_replica strobe vbn comp vdd 0 comparator
+xbias ibias vbn vdd 0 bias
+
+* supplies and bias current
 vdd vdd 0 {vdd}
 vcm vcm_source 0 {vcm}
 rcm vcm_source vcm 50
@@ -18,34 +22,26 @@ vclk clk_source 0 pulse(0 {vdd} {tedge-0.25n} 0.5n 0.5n {tclk/2-0.5n} {tclk})
 rclk clk_source clk_in 50
 xclkbuf clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 
-* reference level, read back by the control block
-vreference reference 0 {vref}
-
-* input at level through the source impedance of the column
-vin vin_source 0 {level}
-rin vin_source vin {source}
-
-* trial level of the bottom plates through the reference's source impedance
-vtrial_level level_source 0 {level+offset}
-rtrial_level level_source trial_level 50
-
-* two sampling cycles, the top plates released at the falling edge of the second, then trial B7
-vtop_en top_en_source 0 pwl(0 {vdd} {tedge+1.5*tclk+tq-0.25n} {vdd} {tedge+1.5*tclk+tq+0.25n} 0)
+* two sampling cycles hold the latch in reset, then the first trial, as in the converter
 vsample sample_source 0 pwl(0 {vdd} {tedge+2*tclk+tq-0.25n} {vdd} {tedge+2*tclk+tq+0.25n} 0)
-vtrial trial_source 0 pwl(0 0 {tedge+2*tclk+tq-0.25n} 0 {tedge+2*tclk+tq+0.25n} {vdd})
-xbuf_top_en top_en_source 0 0 vdd vdd top_en sky130_fd_sc_hd__buf_2
 xbuf_sample sample_source 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
-xbuf_trial trial_source 0 0 vdd vdd trial sky130_fd_sc_hd__buf_2
 
-* every bottom plate from the input to the trial level, the sub-DAC unit too
-xdut top top_replica vin trial_level vcm trial_level sample top_en
-+ trial trial trial trial trial
-+ 0 0 0 0 0 trial vdd 0 cap_dac
+* plates of the array's size, floating during a trial
+* The 10 Mohm bench resistors only set the plates to vcm. Their time constant of about 12 us
+* keeps the plates floating against the latch's kickback, as the top plates are in the converter.
+xplate_top top bottom_top sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xplate_replica top_replica bottom_replica sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+rhold_top vcm top 10meg
+rhold_replica vcm top_replica 10meg
 
-* comparator with its strobe gate, bias and flip-flop
+* trial step on the top plate's bottom at the first trial's rising edge, through 50 ohm
+vtrial trial_source 0 pwl(0 {vcm} {tedge+2*tclk+tq-0.25n} {vcm} {tedge+2*tclk+tq+0.25n} {vcm+offset})
+rtrial trial_source bottom_top 50
+vquiet quiet_source 0 {vcm}
+rquiet quiet_source bottom_replica 50
+
+* strobe gate and flip-flop
 xstrobe clk sample 0 0 vdd vdd strobe sky130_fd_sc_hd__or2_1
-xbias ibias vbn vdd 0 bias
-xcmp top top_replica strobe vbn comp vdd 0 comparator
 xreg clk comp vdd 0 0 vdd vdd q sky130_fd_sc_hd__dfrtp_1
 
 * wire-load estimates between blocks, as in the converter
@@ -54,22 +50,22 @@ cw_replica top_replica 0 4f
 cw_strobe strobe 0 3f
 
 .control
-save v(q) v(vdd) v(top) v(top_replica) v(reference)
-let low = -0.016
-let high = 0.016
+save v(q) v(vdd) v(top) v(top_replica)
+let low = -0.02
+let high = 0.02
 let count = 0
 
-* bisect over +-16 mV at the input, one decision a trial
-* The flip-flop output after the edge that ends B7 holds the first strobe's decision. The input
-* difference is read at 93 ns, just before that strobe at tedge + 2.5 tclk.
-while count < 14
+* bisect over +-20 mV of step, one decision a trial
+* The flip-flop output after the edge that ends the trial holds the first strobe's decision, and the
+* input difference is read just before that strobe at tedge + 2.5 tclk.
+while count < 13
   let middle = (low + high) / 2
   alterparam offset = $&middle
   reset
   tran 50p 114n
   let decision = v(q)[length(v(q)) - 1]
   let difference = v(top) - v(top_replica)
-  meas tran strobe_input find difference at=93n
+  meas tran strobe_input find difference at=92.5n
   if decision > v(vdd)[0] / 2
     let high = middle
   else
@@ -79,13 +75,13 @@ while count < 14
   let count = count + 1
 end
 
-* report the comparator's own trip and the trip referred to the input
+* report the trip in mV at the comparator's inputs
+* A trip at either end of the search is outside the search range, so it voids the run.
+if abs((low + high) / 2) > 0.0199
+  echo "error: the trip lies outside the +-20 mV search"
+end
 let offset_mv = 1000 * strobe_input
-let offset_at_input_signed_lsb = (low + high) / 2 / (v(reference)[0] / 256)
-let offset_at_input_lsb = abs(offset_at_input_signed_lsb)
 echo "offset_mv = $&offset_mv"
-echo "offset_at_input_signed_lsb = $&offset_at_input_signed_lsb"
-echo "offset_at_input_lsb = $&offset_at_input_lsb"
 .endc
 
 .end

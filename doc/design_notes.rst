@@ -195,6 +195,20 @@ Top-plate charge lost to the time step
    on the 1.1 pF top plate, so the step control never saw the charge that coarse steps lost. With
    ``chgtol=1e-16`` for every run the 1 ns run gave 2 and 130, as the 0.1 ns run did, in 5 min 8 s.
 
+Offset sigma read from two sets of draws
+   The offset bench moved to the comparator alone (plate-sized MIM capacitors floating on
+   10 Mohm, a step on one bottom plate), because the bisection on the sampled front end took 150
+   to 190 s a draw on a loaded machine, about 110 CPU-minutes for the 40 draws of every CI run.
+   On five seeds whose decks put the comparator and its bias first, so that both benches drew
+   the same mismatch, the two benches agreed within 30 uV. Over seeds 1 to 40 the comparator
+   alone read 1.00 mV of sigma with the comparator first in the deck and 1.48 mV with it after
+   the plates and kit cells. The threshold shift of every one of the comparator's 41 devices had
+   the same sigma in both orders within the spread of 40 draws, and no two were correlated by
+   more than 0.56, so the gap is the spread of a 40-draw estimate with a few large draws, not a
+   fault of the draws. The comparator stays first, so that a seed gives the bench and the
+   model's block-parameter deck the same draw. Read the 1.0 mV stretch row with that spread in
+   mind.
+
 Benches
 -------
 
@@ -213,6 +227,13 @@ Strobe-length fault without a drawable slip
    layout script left the switch's source and gate unconnected, so LVS failed before any bench
    ran. The fault is now the latch inputs drawn as pfet_01v8 in place of pfet_01v8_lvt, in the
    schematic and the layout alike, which matches in LVS and gives 11.2 ns at ss_1v71_m40C.
+
+Front-end offset bench cut to ten steps
+   front_end_offset keeps the bisection of the sampled front end for the systematic offset at
+   each corner. Ten steps over +-16 mV leave 31 uV at the input (0.01 LSB). They took 79 s at
+   tt, so fourteen steps would take about 110 s at that rate, and the offset at the input read
+   0.035 LSB against 0.032 with fourteen.
+
 
 Layout
 ------
@@ -275,6 +296,39 @@ Transient tolerances of adc_dc
    at tt costs about 22 min of CPU on the extracted core (24 min 41 s of wall time on a loaded
    machine), above the 15 min aim. About 65 % of the time points fall within 50 ps of the clock
    edges.
+
+Model
+-----
+
+Replica coupling measured with the clock high
+   The block-parameter deck reads alpha by .ac with the comparator biased and its clock high, as
+   it is while the DAC settles, and gets 0.069 to 0.088 over the corners, against 0.080 to 0.095
+   from the sampling bench, which reads the replica's share of a step with the latch strobing.
+   The switch error of each trial is measured against the deck's own alpha at that trial's
+   strobe, so the model's input to the comparator at the strobes agrees with the transient
+   whichever alpha is used.
+
+Reference drop in the error slope
+   The switch error of every trial falls by about 0.6 mV per volt of input. The string draws
+   about 12 uA through vref's 50 ohm, so the array's reference sits 0.6 mV below the 0.8 V that
+   the parameter file gives, and the slope terms carry that gain error.
+
+Leakage hidden by gmin
+   At ngspice's default gmin of 1e-12 S, gmin alone passed 0.7 pA from each floating plate, more
+   than the kit's own junction leakage at 27 C and below. The droop is now read from one
+   operating point with gmin at 1e-15 S, and is at most 0.23 uV over a conversion.
+
+One instance of each block
+   Every copy of a cell draws its own mismatch, so a deck with one cap_dac for each capacitance
+   would have measured several arrays. The deck keeps one instance of each block and changes
+   its states with alter, and the comparator alone is built as a second circuit whose first two
+   instances draw the same mismatch as in the first (the deck checks the preamp imbalance of
+   both).
+
+Parameter file read one character at a time
+   Icarus has no associative arrays and no string getc, and reading numbers character by
+   character made the parameter reader the slowest part of a model run. Numbers are now read with
+   $sscanf, whose trailing string field also rejects leftover text, nan and inf.
 
 Build
 -----

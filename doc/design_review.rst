@@ -26,8 +26,9 @@ First review
      - serious
      - Every vref, vss and sub gate is off whenever sample is 1, reset included. While sample is 0,
        gnd_en is the inverse of ref_en and sub_en is 1.
-     - adc_dc converts code 3 right after code 252. logic_bench (not built yet) asserts the rules
-       on every cycle, and the logic fault (not planted yet) holds a code during sampling.
+     - adc_dc converts code 3 right after code 252. logic_bench asserts the rules on both clock
+       phases of every cycle, and the planted logic fault (tests/faults/held_code.patch), which
+       clears the code at the end of S0 instead of B0, is caught by it.
    * - DR-2
      - A 2/0.15 LVT top-plate gate. pfet_01v8_lvt has no model below L = 0.35 um, and the 0.15 um
        NMOS restores the top plate with a 6.4 ns time constant at the slow corner.
@@ -38,9 +39,9 @@ First review
      - The offset budget did not close at 3 sigma against the 1.5 LSB code-error row.
      - serious
      - Design sigma 1.0 mV (input pair of about 45 um2 a device) and at most 0.7 mV systematic.
-     - comparator_offset without mismatch at every corner gives the systematic offset, and with
-       40 draws at tt the sigma. make mismatch runs adc_dc on 10 seeds a corner (not run
-       yet).
+     - front_end_offset without mismatch at every corner gives the systematic offset, and
+       comparator_offset with 40 draws at tt the sigma. make mismatch runs adc_dc on 10 seeds a
+       corner.
    * - DR-4
      - The CI time budget left out the planted faults, which rerun their rows at every corner.
      - serious
@@ -51,7 +52,8 @@ First review
      - serious
      - One ngspice deck a draw (.ac, .op, .noise and one short transient) and a ramp of at least
        64 conversions a code.
-     - model_linearity (not built yet).
+     - model_linearity prints the time of each draw. A pytest case checks code density with
+       0.1 LSB of seeded noise at 64 conversions a code.
    * - DR-6
      - The preamp had no time to recover from the MSB trial's 200 mV residue before the next
        strobe.
@@ -119,8 +121,8 @@ Second review
        plus the systematic offset over the smallest a is still about 1.6 LSB at the input, above
        the 1.5 LSB row. The case holds and stays open until the comparator reaches its 1.0 mV
        design sigma.
-     - comparator_offset over 40 draws at tt and without mismatch at every corner, sampling's
-       attenuation at every corner. Listed as open.
+     - comparator_offset over 40 draws at tt, front_end_offset without mismatch at every corner,
+       sampling's attenuation at every corner. Listed as open.
 
 Third review
 ------------
@@ -147,9 +149,11 @@ specification's ranges and its CPU time was measured. Each was checked by the ru
        network of about 1.4 kohm and 0.45 pF, so the replica sees at release what the array
        sees behind its 1 kohm source (design notes). The systematic offset at the input is held
        to 0.1 LSB at every corner.
-     - comparator_offset prints offset_at_input_lsb, held by the own row offset_at_input at every
-       corner and run at every crossing by ``make crossings``. ``make mismatch`` records the
-       mean and sigma at the input at ss_1v71_m40C and ff_1v89_85C.
+     - front_end_offset (the trip of the sampled front end, which comparator_offset measured
+       until the offset sigma moved to a bench of the comparator alone) prints
+       offset_at_input_lsb, held by the own row offset_at_input at every corner and run at every
+       crossing by ``make crossings``. The mean and sigma at the input at ss_1v71_m40C and
+       ff_1v89_85C were recorded by ``make mismatch`` on the front-end bench.
    * - DR-12
      - comparator_delay lost its -1 mV decision at 85 C and 1.71 V at every process, because the
        bench drove inp through 2 kohm and 1.1 pF, far slower than the DAC drives the top plate.
@@ -177,14 +181,15 @@ specification's ranges and its CPU time was measured. Each was checked by the ru
      - Each node samples its own kT/C noise, which .noise of the comparator misses.
      - minor
      - The model adds both nodes' kT/C, labelled as an estimate.
-     - model_linearity (not built yet, listed).
+     - model_linearity adds kT/C of top and top_replica to the comparator's .noise estimate and
+       sizes its ramp from the total.
    * - DR-16
      - With the replica on inn, a strobe in S1 would fall on the edge that releases the top
        plate, and a decision of random sign would kick the node being sampled.
      - serious
      - The comparator's strobe is the clock ORed with sample (a kit or2 in the converter
        netlist), so the latch stays in reset through sampling.
-     - sampling and comparator_offset release the plates with the strobe gated as in the
+     - sampling and front_end_offset release the plates with the strobe gated as in the
        converter; offset_at_input at every corner.
    * - DR-17
      - A scaled replica gate with half-size dummies under 0.84 um falls into other model bins,

@@ -18,7 +18,7 @@ SAMPLE_CYCLES = 8.5
 
 
 def evaluate(plot, vdd, vref):
-    """(rows of input volts, code and ideal code; largest code error; power in uW)."""
+    """(rows of input volts, code and ideal code; largest code error; power in uW; power of each source in uW)."""
     found = codes.read_codes(plot, DATA, "v(ready)", vdd)
     if len(found) != CONVERSIONS + 1:
         raise codes.WaveformError(f"{len(found)} conversions finished, and {CONVERSIONS + 1} were expected")
@@ -29,7 +29,9 @@ def evaluate(plot, vdd, vref):
         rows.append((volts, conversion.code, codes.ideal_code(volts, vref)))
     error = codes.worst_error([row[1] for row in rows], [row[2] for row in rows])
     power = codes.average_power(plot, SOURCES, found[0].start, found[-1].start)
-    return rows, error, power * 1e6
+    shares = {volts[2:-1]: 1e6 * codes.average_power(plot, [(volts, amps)], found[0].start, found[-1].start)
+              for volts, amps in SOURCES}
+    return rows, error, power * 1e6, shares
 
 
 def main():
@@ -37,7 +39,7 @@ def main():
     vdd, vref = float(os.environ.get("SIGNOFF_VDD", "1.8")), float(os.environ.get("SIGNOFF_VREF", "0.8"))
     print(f"reading {folder / 'adc_dc.raw'}")
     try:
-        rows, error, power = evaluate(raw.read_one(folder / "adc_dc.raw"), vdd, vref)
+        rows, error, power, shares = evaluate(raw.read_one(folder / "adc_dc.raw"), vdd, vref)
     except (raw.RawFileError, codes.WaveformError, KeyError) as problem:
         print(f"error: {problem}")
         return 1
@@ -47,6 +49,10 @@ def main():
         print(f"| {number} | {volts * 1e3:.3f} | {code} | {ideal} |")
     print(f"code_error_lsb = {error}")
     print(f"power_uw = {power:.3f}")
+    print("| Source | Power (uW) |")
+    print("|---|---|")
+    for source, share in shares.items():
+        print(f"| {source} | {share:.3f} |")
     return 0
 
 

@@ -25,34 +25,51 @@ def crossings(time, values, level, rising):
     return time[steps] + fraction * (time[steps + 1] - time[steps])
 
 
-def read_codes(plot, data, ready, vdd, checks=(0.2, 0.4, 0.6, 0.8)):
+def read_codes(plot, data, ready, vdd, settle=2e-9):
     """One Conversion for each ready pulse. data lists the output bits, most significant first.
 
-    Each bit is read at several points inside the pulse, and must be at a clean logic level and
-    the same at each of them.
+    Each bit must be at a clean logic level, and the same one, at every point from settle after
+    ready rises until ready falls.
     """
     time = plot["time"]
+    flag = plot[ready]
+    bits = np.array([plot[name] for name in data])
+    for name, values in [("time", time), (ready, flag), *zip(data, bits)]:
+        if not np.all(np.isfinite(values)):
+            raise WaveformError(f"{name} holds {np.count_nonzero(~np.isfinite(values))} values that are NaN or infinite")
     if len(time) < 2 or np.any(np.diff(time) <= 0):
         raise WaveformError("the time axis is too short or not increasing")
-    flag = plot[ready]
     rises = crossings(time, flag, vdd / 2, True)
     falls = crossings(time, flag, vdd / 2, False)
+    weights = 1 << np.arange(len(data) - 1, -1, -1)
     found = []
     for start in rises:
         later = falls[falls > start]
         if not len(later):
             raise WaveformError(f"the ready pulse at {start * 1e9:.2f} ns never ends: the waveform is cut short")
         end = later[0]
-        readings = []
-        for share in checks:
-            moment = start + share * (end - start)
-            bits = [float(np.interp(moment, time, plot[name])) for name in data]
-            if any(0.2 * vdd < level < 0.8 * vdd for level in bits):
-                raise WaveformError(f"a data bit is between logic levels at {moment * 1e9:.2f} ns")
-            readings.append(sum(int(level > vdd / 2) << (len(data) - 1 - place) for place, level in enumerate(bits)))
-        if len(set(readings)) != 1:
-            raise WaveformError(f"data change while ready is high at {start * 1e9:.2f} ns (read {readings})")
-        found.append(Conversion(float(start), float(end), readings[0]))
+        if end - start <= settle:
+            raise WaveformError(f"the ready pulse at {start * 1e9:.2f} ns lasts only {(end - start) * 1e9:.2f} ns")
+
+        # Start the check settle after ready rises. The bits and ready load on the same clock edge,
+        # so a bit can still be finishing its edge as ready crosses half supply, and interpolation
+        # over a 1 ns time step can carry that edge up to 1 ns further.
+        inside = (time > start + settle) & (time < end)
+        moments = np.concatenate([[start + settle], time[inside], [end]])
+        levels = np.array([np.interp(moments, time, values) for values in bits])
+
+        # Compare every point with the first
+        high = levels > vdd / 2
+        changed = np.flatnonzero(np.any(high != high[:, :1], axis=0))
+        if changed.size:
+            raise WaveformError(f"data change while ready is high at {moments[changed[0]] * 1e9:.2f} ns, "
+                                f"in the pulse that starts at {start * 1e9:.2f} ns")
+        unclear = np.argwhere((levels > 0.2 * vdd) & (levels < 0.8 * vdd))
+        if unclear.size:
+            place, point = unclear[0]
+            raise WaveformError(f"{data[place]} is between logic levels while ready is high at "
+                                f"{moments[point] * 1e9:.2f} ns")
+        found.append(Conversion(float(start), float(end), int(weights @ high[:, 0])))
     return found
 
 

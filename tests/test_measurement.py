@@ -15,12 +15,25 @@ def write_converter(path, codes_in, **options):
     return raw.read_one(path)
 
 
+def ramp_codes(edges, per_code, overdrive=2):
+    """Codes of a noiseless linear ramp through a converter whose code k starts at edges[k], in LSB."""
+    levels = np.linspace(-overdrive, 256 + overdrive, (256 + 2 * overdrive) * per_code, endpoint=False)
+    return np.clip(np.searchsorted(edges, levels, side="right") - 1, 0, 255)
+
+
 # Known-answer ramp
 
 def test_ramp_codes_read_back(tmp_path):
     print("reading a ramp of every code")
     ramp = list(range(256))
     plot = write_converter(tmp_path / "ramp.raw", ramp)
+    assert [conversion.code for conversion in codes.read_codes(plot, waveforms.DATA, "v(ready)", waveforms.VDD)] == ramp
+
+
+def test_bit_settling_just_after_ready_reads_back(tmp_path):
+    print("a ramp whose MSB loads 1 ns after ready, inside the settling time")
+    ramp = list(range(0, 256, 3))
+    plot = write_converter(tmp_path / "settling.raw", ramp, late=(0, 1e-9 / waveforms.PERIOD))
     assert [conversion.code for conversion in codes.read_codes(plot, waveforms.DATA, "v(ready)", waveforms.VDD)] == ramp
 
 
@@ -38,10 +51,40 @@ def test_code_density_finds_wide_code():
     levels = np.linspace(-2, 259, 261 * 64, endpoint=False)
     found = np.clip(np.searchsorted(edges, levels, side="right") - 1, 0, 255)
     dnl, inl = linearity.code_density(found)
-    assert dnl[99] == pytest.approx(1.0, abs=0.02)
-    assert abs(linearity.worst(np.delete(dnl, 99))) < 0.02
-    # The end-point fit spreads the extra LSB over the 254 inner codes, so INL peaks at 1 - 100/254.
-    assert linearity.worst(inl) == pytest.approx(1 - 100 / 254, abs=0.02)
+    assert dnl.size == 254 and inl.size == 255
+
+    # The line through transitions 1 and 255 rises 255/254 LSB a code. In its steps code 100 is
+    # 2 x 254/255 wide, transition 100 lies 99/255 early and transition 101 lies 1 - 101/255 late.
+    assert dnl[99] == pytest.approx(253 / 255, abs=0.005)
+    assert np.allclose(np.delete(dnl, 99), -1 / 255, atol=0.005)
+    assert inl[99] == pytest.approx(-99 / 255, abs=0.005)
+    assert inl[100] == pytest.approx(1 - 101 / 255, abs=0.005)
+    assert linearity.worst(inl) == pytest.approx(1 - 101 / 255, abs=0.005)
+    assert inl[0] == pytest.approx(0, abs=1e-9) and inl[-1] == pytest.approx(0, abs=1e-9)
+
+
+def test_code_density_and_transitions_agree():
+    print("one transition 0.5 LSB late, by code density and by transition levels")
+    edges = np.arange(257, dtype=float)
+    edges[100] += 0.5
+    dnl, inl = linearity.code_density(ramp_codes(edges, 256))
+    print(f"code density: worst DNL {linearity.worst(dnl):.3f}, worst INL {linearity.worst(inl):.3f} LSB")
+    assert linearity.worst(inl) == pytest.approx(0.5, abs=0.02)
+    levels = edges[1:256] * 0.8 / 256
+    dnl_levels, inl_levels = linearity.transitions(levels, 0.8)
+    print(f"transitions: worst DNL {linearity.worst(dnl_levels):.3f}, worst INL {linearity.worst(inl_levels):.3f} LSB")
+    assert linearity.worst(inl_levels) == pytest.approx(0.5, abs=0.02)
+    assert np.allclose(dnl, dnl_levels, atol=0.02) and np.allclose(inl, inl_levels, atol=0.02)
+
+
+def test_code_density_with_seeded_noise():
+    print("code density of an ideal converter with 0.1 LSB rms noise, 64 hits a code")
+    generator = np.random.default_rng(20241)
+    levels = np.linspace(-2, 258, 260 * 64, endpoint=False)
+    noisy = levels + generator.normal(0, 0.1, levels.size)
+    dnl, inl = linearity.code_density(np.clip(np.floor(noisy), 0, 255).astype(int))
+    print(f"worst DNL {linearity.worst(dnl):.3f}, worst INL {linearity.worst(inl):.3f} LSB")
+    assert np.max(np.abs(dnl)) < 0.2 and np.max(np.abs(inl)) < 0.2
 
 
 def test_transitions_of_ideal_and_bent_converter():
@@ -64,6 +107,18 @@ def test_sndr_of_ideal_quantiser():
     assert linearity.sndr(half, cycles) == pytest.approx(6.02 * 8 + 1.76 - 6.02, abs=0.6)
 
 
+def test_sndr_with_error_at_half_the_sample_rate():
+    print("SNDR of an exact sine with 1 LSB alternating dither")
+    samples, cycles = 4096, 127
+    sine = 128 + 100 * np.sin(2 * np.pi * cycles * np.arange(samples) / samples + 0.1)
+    dithered = sine + (-1.0) ** np.arange(samples)
+    # The sine carries 100^2 / 2 and the dither 1, all of it in the bin at half the sample rate.
+    expected = 10 * np.log10(100**2 / 2)
+    found = linearity.sndr(dithered, cycles)
+    print(f"SNDR {found:.3f} dB against {expected:.3f} dB")
+    assert found == pytest.approx(expected, abs=0.01)
+
+
 # Faults that must be caught
 
 def test_reversed_bit_order_is_caught(tmp_path):
@@ -82,11 +137,25 @@ def test_data_loaded_on_other_clock_edge_is_caught(tmp_path):
 
 
 def test_data_a_cycle_late_is_caught(tmp_path):
-    print("data that load one cycle after ready")
+    print("data that load as ready falls, one cycle after it rose")
+    plot = write_converter(tmp_path / "late.raw", [3, 200, 17, 90], data_delay=waveforms.PERIOD)
+    with pytest.raises(codes.WaveformError, match="while ready is high"):
+        codes.read_codes(plot, waveforms.DATA, "v(ready)", waveforms.VDD)
+
+
+def test_data_after_ready_falls_is_caught(tmp_path):
+    print("data that load 2 ns after ready falls")
     wanted = [3, 200, 17, 90]
-    plot = write_converter(tmp_path / "late.raw", wanted, data_delay=waveforms.PERIOD)
+    plot = write_converter(tmp_path / "later.raw", wanted, data_delay=waveforms.PERIOD + 2e-9)
     found = [conversion.code for conversion in codes.read_codes(plot, waveforms.DATA, "v(ready)", waveforms.VDD)]
     assert codes.worst_error(found, wanted) >= 1
+
+
+def test_bit_changing_late_in_ready_is_caught(tmp_path):
+    print("an MSB that loads at 90 % of the ready pulse")
+    plot = write_converter(tmp_path / "late_bit.raw", [3, 200, 17], late=(0, 0.9))
+    with pytest.raises(codes.WaveformError, match="change while ready"):
+        codes.read_codes(plot, waveforms.DATA, "v(ready)", waveforms.VDD)
 
 
 # Worst values in both orders
@@ -138,6 +207,61 @@ def test_waveform_cut_inside_ready_fails(tmp_path):
         codes.read_codes(raw.read_one(tmp_path / "short.raw"), waveforms.DATA, "v(ready)", waveforms.VDD)
 
 
+@pytest.mark.parametrize("name", ["v(d3)", "v(ready)"])
+def test_waveform_with_nan_fails(name):
+    print(f"NaN in {name} during the first ready pulse")
+    names, data = waveforms.converter([5, 200, 6])
+    time = data[:, 0]
+    inside = (time > 10.2 * waveforms.PERIOD) & (time < 10.8 * waveforms.PERIOD)
+    data[inside, names.index(name)] = np.nan
+    with pytest.raises(codes.WaveformError, match="NaN"):
+        codes.read_codes(raw.Plot("", "", names, data), waveforms.DATA, "v(ready)", waveforms.VDD)
+
+
+@pytest.mark.parametrize("start, stop", [(-2, 200), (40, 258), (-2, 255.01)])
+def test_code_density_refuses_ramp_short_of_an_end(start, stop):
+    print(f"code density of a ramp from {start} to {stop} LSB")
+    levels = np.linspace(start, stop, 64 * 256)
+    with pytest.raises(ValueError, match="does not overdrive"):
+        linearity.code_density(np.clip(np.floor(levels), 0, 255).astype(int))
+
+
+def test_nan_code_density_fails():
+    print("code density of codes with a NaN")
+    found = np.clip(np.floor(np.linspace(-2, 258, 260 * 64, endpoint=False)), 0, 255)
+    found[1000] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        linearity.code_density(found)
+
+
+def test_nan_transition_level_fails():
+    print("transition levels with a NaN")
+    levels = np.arange(1, 256) * 0.8 / 256
+    levels[100] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        linearity.transitions(levels, 0.8)
+
+
+def sine_codes(samples=4096, cycles=127):
+    phase = 2 * np.pi * cycles * np.arange(samples) / samples
+    return np.clip(np.floor(128 + 100 * np.sin(phase + 0.1)), 0, 255)
+
+
+@pytest.mark.parametrize("value, message", [(256, "outside 0 to 255"), (-1, "outside 0 to 255"), (np.nan, "NaN")])
+def test_sndr_refuses_bad_code(value, message):
+    print(f"SNDR of a record holding code {value}")
+    found = sine_codes()
+    found[77] = value
+    with pytest.raises(ValueError, match=message):
+        linearity.sndr(found, 127)
+
+
+def test_sndr_refuses_fractional_cycles():
+    print("SNDR with 127.5 cycles")
+    with pytest.raises(ValueError, match="whole number"):
+        linearity.sndr(sine_codes(), 127.5)
+
+
 def test_ascii_raw_case_reads():
     print("the ASCII raw case")
     plot = raw.read_one(Path(__file__).parent / "cases" / "two_points_ascii.txt")
@@ -163,7 +287,9 @@ def test_adc_dc_evaluation_on_synthetic_run(tmp_path):
     names = names + ["v(vin_source)", "v(vdd)", "i(vdd)", "v(vref_source)", "i(vref)",
                      "v(vcm_source)", "i(vcm)", "v(clk_source)", "i(vclk)", "v(rst_source)", "i(vrst)"]
     raw.write(tmp_path / "adc_dc.raw", names, np.column_stack([data, vin, *supplies, *quiet]))
-    rows, error, power = adc_dc.evaluate(raw.read_one(tmp_path / "adc_dc.raw"), 1.8, 0.8)
+    rows, error, power, shares = adc_dc.evaluate(raw.read_one(tmp_path / "adc_dc.raw"), 1.8, 0.8)
     assert [row[2] for row in rows] == wanted[1:]
     assert error == 1
     assert power == pytest.approx(1.8 * 10 + 0.8 * 2, rel=1e-6)
+    assert shares["vdd"] == pytest.approx(18, rel=1e-6) and shares["vref_source"] == pytest.approx(1.6, rel=1e-6)
+    assert shares["vcm_source"] == 0

@@ -1,0 +1,59 @@
+"""Runs of the real-number model in Icarus"""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = [ROOT / "rtl" / "sar_logic.sv", ROOT / "model" / "sar_adc_model.sv", ROOT / "model" / "model_run.sv"]
+TOP = "model_run"
+BITS = 8
+
+
+class ModelError(RuntimeError):
+    """A model run that did not finish or wrote no usable codes."""
+
+
+def compile_model(folder):
+    """Compile the model once into folder, and return the path of the image."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise ModelError(f"{tool} not found")
+    image = Path(folder).resolve() / "model.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(ROOT / "model"), "-s", TOP, "-o", str(image)]
+    result = subprocess.run(command + [str(source) for source in SOURCES], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog exited with {result.returncode}: {result.stderr.strip()}")
+    return image
+
+
+def convert(image, parameters, volts, seed, noise, name="model"):
+    """Codes of the model for each input voltage, one conversion each."""
+    image = Path(image).resolve()
+    parameters = Path(parameters).resolve()
+    folder = image.parent
+    volts = np.asarray(volts, float)
+    if volts.size == 0 or not np.all(np.isfinite(volts)):
+        raise ModelError("the inputs are empty or not finite")
+    inputs = folder / f"{name}.inputs"
+    codes = folder / f"{name}.codes"
+    np.savetxt(inputs, volts, fmt="%.9e")
+    codes.unlink(missing_ok=True)
+
+    # Run and require the closing line
+    command = ["vvp", "-n", str(image), f"+parameters={parameters}", f"+inputs={inputs}",
+               f"+codes={codes}", f"+seed={int(seed)}", f"+noise={int(bool(noise))}"]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "model run done" not in result.stdout:
+        raise ModelError(f"the model run {name} did not finish (vvp exit {result.returncode}), see {name}.log")
+
+    # Read one code per input
+    found = np.loadtxt(codes, dtype=float, ndmin=1)
+    if found.size != volts.size or not np.all(np.isfinite(found)):
+        raise ModelError(f"the model wrote {found.size} codes for {volts.size} inputs")
+    if np.any(found != np.round(found)) or found.min() < 0 or found.max() > 2**BITS - 1:
+        raise ModelError("the model wrote a code outside 0 to 255")
+    return found.astype(int)
