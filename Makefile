@@ -13,7 +13,7 @@ CROSSING_BENCHES := comparator_delay comparator_offset front_end_offset sampling
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LINEARITY_DRAWS := 300
-LONG_SPECTRUM := 65536
+LONG_SPECTRUM := 16384
 DATASHEET_BENCHES := comparator_delay comparator_offset front_end_offset sampling
 LEAVES := cap_dac rdac comparator bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)

@@ -209,13 +209,30 @@ def met(row, value):
     return ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
 
 
-def spec_table(values, limits, run):
-    about = {row["name"]: row for row in limits}
-    lines = ["| Row | Limit | Result | Where | Status | Source | Run |", "|---|---|---|---|---|---|---|"]
+def worst_values(values, about):
+    """The worst value of each row at each corner, over its samples."""
+    worst = {}
     for value in values:
         row = about.get(value["row"])
         if row is None:
             continue
+        corner = value["where"].split()[0].rstrip(",")
+        key = (value["row"], corner)
+        number = float(value["value"])
+        samples = value["where"].split(" sample ")
+        entry = dict(value, where=f"{corner}, worst of the samples" if len(samples) > 1 else value["where"])
+        if key not in worst:
+            worst[key] = entry
+        elif ("max" in row and number > float(worst[key]["value"])) or ("min" in row and number < float(worst[key]["value"])):
+            worst[key] = entry
+    return list(worst.values())
+
+
+def spec_table(values, limits, run):
+    about = {row["name"]: row for row in limits}
+    lines = ["| Row | Limit | Result | Where | Status | Source | Run |", "|---|---|---|---|---|---|---|"]
+    for value in worst_values(values, about):
+        row = about[value["row"]]
         limit = " and ".join(f"{word} {row[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in row)
         bench = row["figure"].split(".")[0]
         text = f"{float(value['value']):.4g} {value['unit']}".strip()

@@ -39,56 +39,97 @@ takes ten cycles of a 30 MHz clock: two to sample and eight bit trials.
 cap_dac and comparator are drawn (layout/), pass DRC and LVS in their own configurations, and
 every converter bench simulates their extracted netlists with the kit's models. rdac and bias
 are simulated from their schematics with estimated wire loads, and the synthesised controller
-as kit cells from their extracted layouts. The Source column says which. Each figure names its
-run in the last column, and the commands were run from the project root at the commit given.
+as kit cells from their extracted layouts. DNL, INL and SNDR come from the real-number model,
+whose parameters each draw simulates on that same netlist. The Source column says which. Each
+figure names its run in the last column, and the commands were run from the project root at the
+commit given.
 
 | Row | Limit | tt | ss_1v71_m40C | ff_1v89_85C | Source | Status | Run |
 |---|---|---|---|---|---|---|---|
-| Code error, twelve DC inputs, LSB (dc_code_error_typ, dc_code_error) | at most 1.5 | 0 | 0 | 0 | extracted core | met | A |
-| Power at 3 MS/s, uW (power) | at most 200 at tt | 153.0 | 136.2 | 176.4 | extracted core | met | A |
-| Comparator offset sigma, 40 draws, mV (comparator_offset_sigma) | at most 2 at tt | 0.98 | 0.99 | 1.13 | extracted core | met | C, B |
-| Comparator offset sigma, stretch, mV (comparator_offset_sigma_stretch) | at most 1 at tt | 0.98 | 0.99 | 1.13 | extracted core | met at tt, not at ff_1v89_85C (stretch) | C, B |
-| Systematic offset at the input, no mismatch, LSB (own row offset_at_input) | at most 0.1 | 0.032 | 0.050 | 0.031 | extracted core | met | D |
-| Comparator decision, 1 mV after 200 mV of opposite history, ns (comparator_delay) | at most 5 at ss | 1.97 | 2.86 | 1.47 | extracted core | met | D |
-| Input-dependent sampled error, 0.1 to 0.7 V, LSB (sampled_error) | at most 0.5 | 0.009 | 0.013 | 0.004 | extracted core | met | D |
-| Top-plate restore time constant, ns (own row top_restore_tau) | at most 3 at ss | 1.05 | 2.43 | 0.73 | extracted core | met | D |
-| Top-plate error at the strobe, LSB (own rows dac_settling, dac_settling_hot) | at most 0.05 | 0.002 | 0.002, and 0.042 at 85 C | 0.005 | extracted core | met | D |
-| Attenuation a of the top plate | | 0.834 | 0.857 | 0.814 | extracted core | measured | D |
-| Share alpha of a top-plate step seen on top_replica | | 0.086 | 0.080 | 0.095 | extracted core | measured | D |
-| Capacitance of top and top_replica, block alone, fF | | 1258.6, 1116.0 | 1438.6, 1273.0 | 1092.4, 970.5 | extracted cap_dac | measured | E |
-| Capacitor weight error, LSB (cap_dac's own row weight_error) | at most 0.1 | 0.035 | 0.030 | 0.041 | extracted cap_dac | met | E |
+| Code error, twelve DC inputs, LSB (dc_code_error_typ, dc_code_error) | at most 1.5 | 0 | 0 | 0 | extracted core | met | H |
+| Power at 3 MS/s, uW (power) | at most 200 at tt | 153.0 | 136.2 | 176.4 | extracted core | met | H, A |
+| DNL, worst of 100 draws, LSB (dnl) | at most 0.5 | 0.218 | 0.187 | 0.229 | model | met | H |
+| INL, worst of 100 draws, LSB (inl) | at most 0.5 | 0.186 | 0.192 | 0.211 | model | met | H |
+| SNDR, least of 100 draws, dB (sndr, stretch) | at least 47 | 49.05 | 49.23 | 48.87 | model, noise estimated | met | H |
+| Model against transistors, twelve DC inputs, LSB (model_agreement) | at most 1 | 0 | 0 | 0 | model and extracted core | met | H |
+| Comparator offset sigma, 40 draws, mV (comparator_offset_sigma) | at most 2 at tt | 1.00 | 1.00 | 1.15 | extracted comparator | met | H, I |
+| Comparator offset sigma, stretch, mV (comparator_offset_sigma_stretch) | at most 1 at tt | 1.001 | 1.003 | 1.15 | extracted comparator | missed (stretch) | H, I |
+| Systematic offset at the input, no mismatch, LSB (own row offset_at_input) | at most 0.1 | 0.035 | 0.055 | 0.035 | extracted core | met | H |
+| Comparator decision, 1 mV after 200 mV of opposite history, ns (comparator_delay) | at most 5 at ss | 1.97 | 2.86 | 1.47 | extracted core | met | D, H |
+| Input-dependent sampled error, 0.1 to 0.7 V, LSB (sampled_error) | at most 0.5 | 0.009 | 0.013 | 0.004 | extracted core | met | H |
+| Top-plate restore time constant, ns (own row top_restore_tau) | at most 3 at ss | 1.05 | 2.43 | 0.73 | extracted core | met | D, H |
+| Top-plate error at the strobe, LSB (own rows dac_settling, dac_settling_hot) | at most 0.05 | 0.002 | 0.002, and 0.042 at 85 C | 0.005 | extracted core | met | H |
+| Capacitor weight error, LSB (own row weight_error, and cap_dac's own row) | at most 0.1 | 0.035 | 0.030 | 0.041 | extracted cap_dac | met | H, E |
 | Preamp gain (comparator's own row preamp_gain) | at least 4 | 4.72 | 4.60 | 4.73 | extracted comparator | met | F |
-| DNL and INL, 100 draws, model (dnl, inl) | at most 0.5 LSB | | | | | not built | |
-| SNDR, model (stretch) | at least 47 dB | | | | | not built | |
-| Model against transistors (model_agreement) | at most 1 LSB | | | | | not built | |
-| SAR logic self-checking bench (logic_bench) | 0 failures | | | | | not built | |
-| SAR logic reset test (logic_reset) | 0 unknown outputs | 0 | | | RTL | met | G |
-| SAR logic setup slack, slow and fast Liberty, 5 % derate, ns (logic_setup_slack) | at least 0 | 1.13 | | | routed | met | G |
-| SAR logic hold slack, ns (logic_hold_slack) | at least 0 | 0.234 | | | routed | met | G |
-| SAR logic route violations (logic_route_violations) | 0 | 0 | | | routed | met | G |
+| SAR logic self-checking bench on the model, failed checks (logic_bench) | 0 | 0 | | | RTL and model | met | H |
+| SAR logic reset test (logic_reset) | 0 unknown outputs | 0 | | | RTL | met | H |
+| SAR logic setup slack, slow and fast Liberty, 5 % derate, ns (logic_setup_slack) | at least 0 | 1.13 | | | routed | met | H |
+| SAR logic hold slack, ns (logic_hold_slack) | at least 0 | 0.234 | | | routed | met | H |
+| SAR logic route violations (logic_route_violations) | 0 | 0 | | | routed | met | H |
+
+The block parameters of the model, without mismatch, as the model_agreement runs of run H
+simulated them:
+
+| Parameter | tt | ss_1v71_m40C | ff_1v89_85C |
+|---|---|---|---|
+| c16 / c1 | 15.97 | 15.97 | 15.96 |
+| ctop, creplica, fF | 1408.5, 1266.5 | 1592.0, 1427.0 | 1235.8, 1114.6 |
+| Attenuation a | 0.834 | 0.853 | 0.815 |
+| alpha, clock high | 0.076 | 0.069 | 0.088 |
+| Comparator offset, mV | -0.327 | -0.054 | +0.181 |
+| Comparator noise, estimate from .noise, uV rms | 224 | 192 | 252 |
+| Switch error of B7 and B0 at vin = 0, uV | -9, -19 | +47, +42 | -112, -121 |
+| Estimated noise of a decision at the input, LSB rms | 0.098 | 0.081 | 0.115 |
+
+The estimated noise adds the kT/C of both plates to the comparator's. At ff_1v89_85C it is above
+0.1 LSB, so the ramp there has 74 or 75 conversions a code instead of 64.
 
 | Run | Command | Commit |
 |---|---|---|
 | A | `signoff sim signoff/adc.toml adc_dc --corner tt,ss_1v71_m40C,ff_1v89_85C --samples 10`, the first step of `make mismatch` (its runs without mismatch) | e0c36fa |
-| B | `signoff sim signoff/adc.toml comparator_offset --corner ss_1v71_m40C,ff_1v89_85C --samples 40`, the second step of `make mismatch` | e0c36fa |
-| C | `bash .ci/run` on a fresh clone with an empty HOME, its comparator_offset_sigma row | 53aef17, whose sources are those of e0c36fa |
+| B | `signoff sim signoff/adc.toml comparator_offset --corner ss_1v71_m40C,ff_1v89_85C --samples 40`, when comparator_offset was the bench now named front_end_offset | e0c36fa |
+| C | `bash .ci/run` on a fresh clone with an empty HOME, its comparator_offset_sigma row on that same bench | 53aef17, whose sources are those of e0c36fa |
 | D | `signoff sim signoff/adc.toml comparator_delay comparator_offset sampling dac_settling --corner tt,ss_1v71_m40C,ff_1v89_85C --samples 0`, the short benches of `make corners` | e0c36fa |
 | E | `signoff run signoff/cap_dac.toml` | e0c36fa |
 | F | `signoff run signoff/comparator.toml` | e0c36fa |
-| G | `signoff sim signoff/adc.toml logic_reset logic_flow --corner tt` (2 min 21 s) | e0c36fa |
+| H | `bash .ci/run` on a fresh clone with an empty HOME (`signoff run` on every configuration) | HCOMMIT |
+| I | `signoff sim signoff/adc.toml comparator_offset --corner ss_1v71_m40C,ff_1v89_85C --samples 40`, the second step of `make mismatch` (4 min 16 s) | 5ca4fe2 |
 
 Without mismatch the twelve codes of run A are the ideal ones at all three corners (128, 127,
-252, 3, 223, 31, 192, 32, 159, 63, 100 and 64 for inputs at the centres of those codes).
+252, 3, 223, 31, 192, 32, 159, 63, 100 and 64 for inputs at the centres of those codes), and so
+are those of the transistors and of the model in run H.
+
+The offset sigma is an estimate from 40 draws, and its spread is larger than the stretch row's
+margin. With the same seeds and the comparator placed after the kit cells in the deck, which
+gives each seed another draw, the comparator alone read 1.48 mV at tt (design notes). Read the
+stretch row as missed.
+
+### Linearity
+
+LINEARITY
+
+### Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project, and each is caught in
+CI. The figures in the last column come from runs of the same bench on a patched copy: `signoff
+sim` of the row's bench, and for the DNL `python3 -m kompensation.model_linearity` in the folder
+of one draw with the patched array's netlist.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| tests/faults/latch_input_vt.patch | the comparator's latch inputs drawn as pfet_01v8 instead of pfet_01v8_lvt, in the schematic and the layout | comparator_delay at ss_1v71_m40C (11.2 ns against 5) |
+| tests/faults/group_unit_swapped.patch | one unit of the 16-unit group drawn into the 8-unit group, in the layout's array plan and the schematic | weight_error (8.02 LSB at tt against 0.1); the model's worst DNL on ss_1v71_m40C draw 1 moves from 0.11 to 8.09 LSB |
+| tests/faults/held_code.patch | the controller clears its code at the end of S0 instead of B0, so the vref gates are on during sampling | logic_bench (1134 failed checks) |
+| tests/faults/bottom_plate_off.patch | the layout loop that drops the plate vias stops one row short | LVS of cap_dac in signoff/cap_dac.toml |
 
 ### Mismatch
 
 `make mismatch` runs adc_dc on ten fixed seeds at each corner and comparator_offset with 40
-draws at the slow and fast corners (runs A and B). The offset at tt comes from the 40 draws of
-run C. Run A took 130 min 53 s of wall time on 8 cores shared with other runs. Its
-ff_1v89_85C draws were stopped to share the cores, so draws 1 to 4 there come from
-`signoff sim signoff/adc.toml adc_dc --corner ff_1v89_85C --samples 4` and draws 5 to 10 from
-the decks that run A wrote, run by hand with ngspice and `python3 -m kompensation.adc_dc`. Both
-use the same fixed seed for each draw.
+draws at the slow and fast corners (runs A and I). Run A took 130 min 53 s of wall time on 8
+cores shared with other runs. Its ff_1v89_85C draws were stopped to share the cores, so draws 1
+to 4 there come from `signoff sim signoff/adc.toml adc_dc --corner ff_1v89_85C --samples 4` and
+draws 5 to 10 from the decks that run A wrote, run by hand with ngspice and `python3 -m
+kompensation.adc_dc`. Both use the same fixed seed for each draw.
 
 | Corner | Worst code error over ten draws, LSB | Offset at the input, mean, LSB | Offset at the input, sigma, LSB |
 |---|---|---|---|
@@ -98,20 +139,23 @@ use the same fixed seed for each draw.
 
 The offset at the input is the trip point of the sampled front end (cap_dac, comparator and
 their strobe gate) referred to the bottom plates, so it holds the comparator's offset through a
-(1 - alpha), the gates' injection and the kickback. Its sigma is what still limits a column of
-converters: mean plus three sigma is 1.48 LSB at ff_1v89_85C, inside the 1.5 LSB code-error row
-but above the design's 1.2 LSB, and that case stands in signoff/pending.
+(1 - alpha), the gates' injection and the kickback. Its mean and sigma come from runs B and C,
+40 draws of the front-end bench (then named comparator_offset) at each corner. Its sigma is what
+still limits a column of converters: mean plus three sigma is 1.48 LSB at ff_1v89_85C, inside
+the 1.5 LSB code-error row but above the design's 1.2 LSB, and that case stands in
+signoff/pending.
 
 ### Crossings
 
-`make crossings` runs comparator_delay, comparator_offset, sampling and dac_settling once at
-each crossing of the specification's ranges outside CI: slow and fast transistors with
-high-resistance and low-resistance passives at 1.71 and 1.89 V and at -40 and 85 C, and sf and
-fs at both temperature ends. The run at commit 064a320 took 24 min 57 s and met every row at all
-20 crossings except dac_settling at 85 C and 1.71 V with high-resistance passives (0.052 LSB with
-slow transistors, 0.053 LSB with fast ones). The string's resistors were then shortened (commit
-e0c36fa), the two cases read 0.042 and 0.031 LSB, and the slow case is kept in CI as the own row
-dac_settling_hot.
+`make crossings` runs comparator_delay, comparator_offset, front_end_offset, sampling and
+dac_settling once at each crossing of the specification's ranges outside CI: slow and fast
+transistors with high-resistance and low-resistance passives at 1.71 and 1.89 V and at -40 and
+85 C, and sf and fs at both temperature ends. The run at commit 064a320 took 24 min 57 s, when
+comparator_offset was the front-end bench, and met every row at all 20 crossings except
+dac_settling at 85 C and 1.71 V with high-resistance passives (0.052 LSB with slow transistors,
+0.053 LSB with fast ones). The string's resistors were then shortened (commit e0c36fa), the two
+cases read 0.042 and 0.031 LSB, and the slow case is kept in CI as the own row dac_settling_hot.
+The crossings were not run again with the comparator-alone offset bench.
 
 | Row | Range over the 20 crossings | Worst crossing |
 |---|---|---|
@@ -136,8 +180,8 @@ doc/comparator_layout.png.
 ## Running it on a fresh machine
 
 You need the tools of this machine's image on the PATH (ngspice, xschem, Magic, Netgen, KLayout,
-Yosys, the SKY130 PDK under `PDK_ROOT`) and `signoff`, the project's sign-off command, which is a
-required tool. The two commands are:
+Yosys, Icarus Verilog, the SKY130 PDK under `PDK_ROOT`) and `signoff`, the project's sign-off
+command, which is a required tool. The two commands are:
 
 | Command | What it does |
 |---|---|
@@ -149,14 +193,21 @@ every failing item stands on the list of open items in signoff/pending, with its
 `bash .ci/run` installs the Python packages (numpy, scipy and pytest), builds everything from
 source, calls `make test` and prints that list.
 
-Other targets: `make corners` runs adc_dc, comparator_delay, sampling and dac_settling at every
-corner and comparator_offset at every corner without mismatch. `make mismatch` and `make
-crossings` are described above, and `make layout` under Drawn core. `make linearity` and `make
-datasheet` are not built yet and fail with a message.
+Other targets:
 
-One adc_dc run costs about 22 min of CPU at tt on the extracted core. Its tolerances
-(`reltol=1e-4 trtol=70` with `chgtol=1e-16`) were chosen against a fine reference, and no faster
-setting passed that comparison (design notes).
+| Command | What it does |
+|---|---|
+| `make corners` | adc_dc, comparator_delay, sampling and dac_settling at every corner, and comparator_offset and front_end_offset at every corner without mismatch |
+| `make mismatch` | adc_dc on ten seeds and comparator_offset on 40 draws at the slow and fast corners (Mismatch above) |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (Crossings above) |
+| `make layout` | draws cap_dac and the comparator and runs `signoff run` on their configurations (Drawn core above) |
+| `make linearity` | model_linearity on 300 draws a corner with a sine of 16,384 samples, about 30 minutes on 8 cores (Linearity above) |
+| `make datasheet` | writes doc/datasheet.md and its plots from the runs of `make signoff` and `make linearity`, running either first where its record in build/stamps/ is missing, and from the block benches at each corner. It installs matplotlib, which only this target uses. |
+
+CI takes longer than its 30-minute aim. One adc_dc run costs about 22 min of CPU at tt on the
+extracted core, and model_agreement runs the same transient again at each corner, because
+benches share no results. Their tolerances (`reltol=1e-4 trtol=70` with `chgtol=1e-16`) were
+chosen against a fine reference, and no faster setting passed that comparison (design notes).
 
 ## Interface
 
@@ -192,6 +243,51 @@ and raises ready for one cycle.
 | B6 to B3 | 0 | 0 | resolved bits, trial bit set | inverse of ref_en | 1 | 0 | decides bits 6 to 3 |
 | B2 to B0 | 0 | 0 | resolved | inverse of ref_en | 1 | trial code | decides bits 2 to 0 |
 
+## Model
+
+model/sar_adc_model.sv is a real-number SystemVerilog model of the converter around the same
+rtl/sar_logic.sv. It runs in Icarus Verilog with `-g2012`, which has every construct it needs.
+While sample is 1 the model tracks vin. At the falling edge of top_en it holds the input and draws
+the kT/C noise of the top plate and of top_replica, and at each falling clock edge while sample is
+0 it evaluates trial k of bit k and drives comp into the controller:
+
+    delta = (c16 (b4 vref - vin) + c8 (b3 vref - vin) + c4 (b2 vref - vin) + c2 (b1 vref - vin)
+             + c1 (b0 vref - vin) + csub (tap_t - vin)) / ctop
+    diff  = (1 - alpha) delta + n_top - n_replica + error_k + slope_k vin + droop (8 - k) Tclk
+    comp  = diff + n_comparator > offset
+
+n_top and n_replica have sigmas of sqrt(kT / ctop) and sqrt(kT / creplica) and are drawn once a
+conversion. n_comparator is drawn at each decision from the comparator's noise, an estimate from
+.noise. Every draw is seeded. The parameters come from one ngspice deck a corner and mismatch
+draw (benches/block_parameters.sp, run by kompensation/block_parameters.py), which simulates the
+extracted cap_dac and comparator and the rdac and bias schematics of that draw:
+
+| Parameter | Unit | Measured by |
+|---|---|---|
+| c16, c8, c4, c2, c1, csub | F | .ac, each group's share of a step on the floating top plate times ctop |
+| ctop, creplica | F | .ac through a 1 kohm probe, the comparator's input included, clock high |
+| alpha | 1 | .ac, share of a top-plate step seen on top_replica through the comparator |
+| tap0 to tap7 | V | .op of the string with each tap selected |
+| offset | V | bisection of the comparator alone, 11 transients over +-10 mV (9.8 uV steps) |
+| noise | V rms | .noise of the preamp, output noise from 100 kHz to 10 GHz over the gain at 100 kHz, an estimate that leaves out the latch |
+| error7 to error0, slope7 to slope0 | V, V/V | one transient of two conversions (inputs at the centres of codes 37 and 218), the plates read 0.25 ns before each strobe against the charge equation. Each trial holds the input's own code, so the residue stays near half an LSB and the errors hold the first step's settling and injection, while dac_settling bounds each later trial's settling |
+| droop | V/s | leakage of each floating plate from one operating point with gmin at 1e-15 S |
+
+The comparator alone is built in the same ngspice run as a second circuit whose comparator and
+bias draw the same mismatch as those of the first. The deck checks this on the preamp's
+imbalance and fails otherwise.
+
+| Bench | What the model does | Row |
+|---|---|---|
+| model_linearity | each draw: a ramp from 2 LSB below zero to 2 LSB above full scale with at least 64 conversions a code (more in proportion where the estimated noise exceeds 0.1 LSB), then code density, and a coherent sine of 1021 cycles in 4096 samples | dnl, inl, sndr |
+| model_agreement | the adc_dc stimulus on transistors, then the same twelve inputs on the model with the corner's parameters and its noise off, since the transient has none | model_agreement |
+| logic_bench | ideal parameters, noise off: every code centre, inputs 0.01 LSB inside the edges of 17 codes, the adc_dc order and inputs out of range, with the switch-state rules checked on both clock phases of every cycle | logic_bench |
+
+DNL and INL are taken from the 255 transition levels, as the end-point INL by transition level of
+IEEE Std 1241 (Standard for Terminology and Test Methods for Analog-to-Digital Converters). Code
+density finds the transition levels from the ramp's cumulative histogram, so it gives the same
+figures as a list of measured transition levels.
+
 ## Repository
 
 | Folder | Contents |
@@ -199,10 +295,11 @@ and raises ready for one cycle.
 | cells/ | xschem leaf schematics, the source of each leaf: cap_dac, rdac, comparator, bias |
 | netlist/ | sar_adc.spice, the converter |
 | layout/ | Magic scripts of the drawn core: cap_dac and comparator |
-| rtl/, tb/ | the SAR controller and its self-check |
+| rtl/, tb/ | the SAR controller, its reset test and logic_bench |
+| model/ | the real-number model and its run over an input list |
 | flow/ | synthesis script, the SPICE writer for the synthesised controller, the logic flow, the crossings configuration and the layout picture script |
-| benches/ | ngspice benches |
-| kompensation/ | Python measurement code: raw files, codes, DNL, INL and spectra |
+| benches/ | ngspice benches, and the block-parameter deck of the model |
+| kompensation/ | Python: raw files, codes, DNL, INL and spectra, the model benches, the block parameters and the datasheet |
 | tests/ | pytest, with own inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the copied limits and the list of open items |
-| doc/ | design review, design notes and layout pictures |
+| doc/ | datasheet (generated), design review, design notes and pictures |
