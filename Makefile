@@ -125,7 +125,7 @@ datasheet: all
 	@test -f build/stamps/linearity.txt || $(MAKE) linearity || true
 	@status=0; \
 	  $(SIGNOFF) sim $(CONFIG) $(DATASHEET_BENCHES) --corner $(CORNERS) --samples 0 --out build/datasheet/corners || status=$$?; \
-	  $(call stamp,make datasheet (block benches at each corner),corners); \
+	  $(call stamp,block benches of make datasheet at each corner without mismatch,corners); \
 	  $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib; \
 	  $(PYTHON) -m kompensation.datasheet
 

@@ -189,6 +189,14 @@ Transient time of adc_dc
    the same two codes in 2 min 26 s (1 ns, KLU), 3 min 16 s (1 ns, default solver) and over
    3 min (0.1 ns, KLU).
 
+CI time with the model benches
+   With model_agreement, CI runs six whole-converter transients. ``bash .ci/run`` on a fresh
+   clone of 57be042 took 47 min 31 s, and signoff started model_agreement only 17 min in, after
+   the 40 offset draws and the 300 model draws had been handed out, because it runs benches in
+   the order of the locked rows. Placing model_agreement first among the benches did not change
+   that. The offset sigma moved to the comparator alone and the front-end bench went to ten
+   steps, which took about 100 CPU-minutes out of the run, and the case stays open.
+
 Top-plate charge lost to the time step
    The 1 ns and 0.1 ns runs above disagreed by 3 LSB (codes 5 and 133 against 2 and 130 for
    inputs at the centres of codes 0 and 128). ngspice's default charge tolerance of 10 fC is 9 mV

@@ -245,7 +245,7 @@ def spec_table(values, limits, run):
 
 def linearity_table(draws):
     lines = ["| Corner | Draws | Largest DNL (LSB) | Median DNL | Draws over 0.5 | Largest INL (LSB) | Median INL | "
-             "Draws over 0.5 | Least SNDR (dB) | Median SNDR | Time a draw (s) |",
+             "Draws over 0.5 | Least SNDR (dB) | Median SNDR | Time a draw on 8 busy cores (s) |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     misses = []
     for corner in CORNERS:
@@ -289,7 +289,7 @@ def main():
     table, misses = linearity_table(draws)
     pending = [line for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line and not line.startswith("#")]
     text = DATASHEET.format(
-        runs="\n".join(f"| {key} | `{run['command']}` | {run['commit']} | {run['status']} |" for key, run in runs.items()),
+        runs="\n".join(f"| {key} | {run['command']} | {run['commit']} | {run['status']} |" for key, run in runs.items()),
         spec="\n".join(spec_table(values, limits, "S")),
         linearity="\n".join(table),
         misses="\n".join(f"- {miss}" for miss in misses) or "No draw missed the 0.5 LSB rows.",
@@ -344,10 +344,9 @@ Every figure below names its run. The commit is that of the working tree when th
 ## Characteristics
 
 Each row is the worst case of a row's samples at one corner, as signoff reported it, and the rows
-after the specification's are the design's own budgets. The source
-says whether it comes from the model, the transistors with the extracted core (cap_dac and
-comparator drawn, rdac and bias from their schematics, the controller as extracted kit cells), or
-the logic.
+after the specification's are the design's own budgets. The source says whether a figure comes
+from the model, from the transistors with the extracted core (cap_dac and comparator drawn, rdac
+and bias from their schematics, the controller as extracted kit cells), or from the logic.
 
 {spec}
 

@@ -92,7 +92,7 @@ The estimated noise adds the kT/C of both plates to the comparator's. At ff_1v89
 | D | `signoff sim signoff/adc.toml comparator_delay comparator_offset sampling dac_settling --corner tt,ss_1v71_m40C,ff_1v89_85C --samples 0`, the short benches of `make corners` | e0c36fa |
 | E | `signoff run signoff/cap_dac.toml` | e0c36fa |
 | F | `signoff run signoff/comparator.toml` | e0c36fa |
-| H | `bash .ci/run` on a fresh clone with an empty HOME (`signoff run` on every configuration) | HCOMMIT |
+| H | `bash .ci/run` on a fresh clone with an empty HOME (`signoff run` on every configuration, SIGNOFF PASS on all three), 47 min 31 s | 57be042 |
 | I | `signoff sim signoff/adc.toml comparator_offset --corner ss_1v71_m40C,ff_1v89_85C --samples 40`, the second step of `make mismatch` (4 min 16 s) | 5ca4fe2 |
 
 Without mismatch the twelve codes of run A are the ideal ones at all three corners (128, 127,
@@ -106,7 +106,29 @@ stretch row as missed.
 
 ### Linearity
 
-LINEARITY
+`make linearity` runs model_linearity on 300 fixed-seed draws at each corner, with a sine of
+16,384 samples (4085 cycles) in place of CI's 4096. Run L, on a fresh clone of 57be042 with an
+empty HOME, took 28 min 55 s on 8 cores and met both rows on every one of the 900 draws. The
+datasheet (doc/datasheet.md, written by `make datasheet` from runs H and L) has the curves of the
+worst draw, the histograms over the draws and the spectrum.
+
+| Corner | Largest DNL, LSB | Median DNL | Largest INL, LSB | Median INL | Least SNDR, dB | Median SNDR |
+|---|---|---|---|---|---|---|
+| tt | 0.218 | 0.140 | 0.200 | 0.134 | 49.01 | 49.33 |
+| ss_1v71_m40C | 0.218 | 0.126 | 0.192 | 0.121 | 49.22 | 49.48 |
+| ff_1v89_85C | 0.266 | 0.148 | 0.214 | 0.140 | 48.86 | 49.16 |
+
+The worst draw is ff_1v89_85C draw 163 (DNL -0.266 LSB). An ideal 8-bit converter gives about
+49.8 dB on this sine, and the estimated noise of 0.08 to 0.12 LSB rms costs the rest. A draw took 14 to
+15 s of wall time on 8 busy cores, and about 8 s of it is the block-parameter deck, which took
+7.4 s at ss_1v71_m40C when run with one other draw beside it (`signoff sim signoff/adc.toml
+model_linearity --corner ss_1v71_m40C --samples 2` on the sources of 5ca4fe2, 10.9 s for the
+whole draw).
+
+| Run | Command | Commit |
+|---|---|---|
+| L | `make linearity` | 57be042 |
+| M | `make datasheet`, after runs H and L in the same clone (1 min 54 s) | 57be042 |
 
 ### Planted faults
 
@@ -204,9 +226,10 @@ Other targets:
 | `make linearity` | model_linearity on 300 draws a corner with a sine of 16,384 samples, about 30 minutes on 8 cores (Linearity above) |
 | `make datasheet` | writes doc/datasheet.md and its plots from the runs of `make signoff` and `make linearity`, running either first where its record in build/stamps/ is missing, and from the block benches at each corner. It installs matplotlib, which only this target uses. |
 
-CI takes longer than its 30-minute aim. One adc_dc run costs about 22 min of CPU at tt on the
-extracted core, and model_agreement runs the same transient again at each corner, because
-benches share no results. Their tolerances (`reltol=1e-4 trtol=70` with `chgtol=1e-16`) were
+CI takes longer than its 30-minute aim: run H took 47 min 31 s on 8 cores. One adc_dc run costs
+about 22 min of CPU at tt on the extracted core, model_agreement runs the same transient again at
+each corner, because benches share no results, and signoff starts model_agreement only once the
+300 model draws have been handed out. Their tolerances (`reltol=1e-4 trtol=70` with `chgtol=1e-16`) were
 chosen against a fine reference, and no faster setting passed that comparison (design notes).
 
 ## Interface
