@@ -128,7 +128,7 @@ whole draw).
 | Run | Command | Commit |
 |---|---|---|
 | L | `make linearity` | 57be042 |
-| M | `make datasheet`, after runs H and L in the same clone (1 min 54 s) | 57be042 |
+| M | `make datasheet`, after runs H and L in the same clone (1 min 54 s), then `python3 -m kompensation.datasheet` again in that clone at 42e7569, which wrote the committed sheet from the same runs with the tidied script and the open items of that commit | 57be042, 42e7569 |
 
 ### Planted faults
 
