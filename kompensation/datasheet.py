@@ -77,12 +77,13 @@ def read_draws(folder):
     return draws
 
 
-def figure(name, width=6.0, height=3.0):
+def figure(width=6.0, height=3.0):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     plt.rcParams.update({"font.size": 8})
-    return plt, plt.figure(figsize=(width, height), dpi=110)
+    plt.figure(figsize=(width, height), dpi=110)
+    return plt
 
 
 def save(plt, name):
@@ -98,7 +99,7 @@ def plot_worst_draw(draws):
     """DNL and INL of the draw with the largest error of any corner."""
     every = [draw for corner in CORNERS for draw in draws[corner]]
     worst = max(every, key=lambda draw: max(abs(draw["worst_dnl"]), abs(draw["worst_inl"])))
-    plt, _ = figure("worst", height=3.6)
+    plt = figure(height=3.6)
     for place, key in ((1, "dnl"), (2, "inl")):
         axes = plt.subplot(2, 1, place)
         values = np.array(worst[key])
@@ -113,7 +114,7 @@ def plot_worst_draw(draws):
 
 
 def plot_histograms(draws):
-    plt, _ = figure("histograms")
+    plt = figure()
     for place, key in ((1, "worst_dnl"), (2, "worst_inl")):
         axes = plt.subplot(1, 2, place)
         for corner in CORNERS:
@@ -136,7 +137,7 @@ def plot_spectrum(draws):
     if codes.size % 2 == 0:
         power[-1] /= 2
     decibels = 10 * np.log10(np.maximum(power, 1e-30) / power.max())
-    plt, axes = figure("spectrum")
+    plt = figure()
     axes = plt.gca()
     axes.plot(np.arange(power.size) / codes.size * 3.0, decibels, lw=0.5)
     axes.set_xlabel("frequency (MHz) at 3 MS/s")
@@ -148,7 +149,7 @@ def plot_spectrum(draws):
 
 
 def plot_power(shares):
-    plt, axes = figure("power", width=4.5, height=2.6)
+    plt = figure(width=4.5, height=2.6)
     axes = plt.gca()
     names = list(shares)
     axes.barh(names, [shares[name] for name in names])
@@ -158,7 +159,7 @@ def plot_power(shares):
 
 
 def plot_comparator(corner_values):
-    plt, _ = figure("comparator", height=2.6)
+    plt = figure(height=2.6)
     for place, (bench, label) in enumerate((("comparator_delay.delay_ns", "decision time (ns)"),
                                            ("front_end_offset.offset_at_input_signed_lsb", "offset at the input (LSB)")),
                                           start=1):
