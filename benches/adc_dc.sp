@@ -77,7 +77,9 @@ xloadr ready 0 0 vdd_load vdd_load loadr sky130_fd_sc_hd__inv_1
 .control
 save v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(ready) v(vin_source)
 + v(vdd) i(vdd) v(vref_source) i(vref) v(vcm_source) i(vcm) v(clk_source) i(vclk) v(rst_source) i(vrst) v(ibias)
++ v(xadc.top) v(xadc.top_replica) v(xadc.strobe)
 tran 1n 4.4u
 write adc_dc.raw v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(ready) v(vin_source)
 + v(vdd) i(vdd) v(vref_source) i(vref) v(vcm_source) i(vcm) v(clk_source) i(vclk) v(rst_source) i(vrst)
++ v(xadc.top) v(xadc.top_replica) v(xadc.strobe)
 .endc

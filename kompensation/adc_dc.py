@@ -1,27 +1,44 @@
-"""Codes and power of the adc_dc bench"""
+"""Whole-converter DC bench on transistors and on the model"""
 
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
-from . import codes, raw
+from . import block_parameters, codes, model, raw, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "adc_dc.sp"
+NETLIST_INCLUDE = ".include ../netlist/sar_adc.spice"
 
 DATA = [f"v(d{bit})" for bit in range(7, -1, -1)]
 SOURCES = [("v(vdd)", "i(vdd)"), ("v(vref_source)", "i(vref)"), ("v(vcm_source)", "i(vcm)"),
            ("v(clk_source)", "i(vclk)"), ("v(rst_source)", "i(vrst)")]
+PLATES = ("v(xadc.top)", "v(xadc.top_replica)")
+STROBE = "v(xadc.strobe)"
 CONVERSIONS = 12
 CYCLES = 10
+TRIALS = 8
 # The input is read in the middle of S1, eight and a half cycles before ready rises.
 SAMPLE_CYCLES = 8.5
+# The plates are read this long before the strobe falls, as the block-parameter deck reads them.
+READ_AHEAD = 0.25e-9
+
+
+def transistor_deck(header, netlist):
+    """The adc_dc deck with the corner's header and cells in front of it."""
+    lines = DECK.read_text().splitlines()
+    if NETLIST_INCLUDE not in lines:
+        raise spice.SpiceError(f"{DECK.name} no longer holds the line '{NETLIST_INCLUDE}'")
+    body = [f".include {ROOT / 'netlist' / 'sar_adc.spice'}" if line == NETLIST_INCLUDE else line for line in lines[1:]]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, ""])
 
 
 def evaluate(plot, vdd, vref):
     """(rows of input volts, code and ideal code; largest code error; power in uW; power of each source in uW)."""
-    found = codes.read_codes(plot, DATA, "v(ready)", vdd)
-    if len(found) != CONVERSIONS + 1:
-        raise codes.WaveformError(f"{len(found)} conversions finished, and {CONVERSIONS + 1} were expected")
+    found = conversions(plot, vdd)
     period = (found[-1].start - found[0].start) / (CYCLES * CONVERSIONS)
     rows = []
     for conversion in found[1:]:
@@ -34,25 +51,112 @@ def evaluate(plot, vdd, vref):
     return rows, error, power * 1e6, shares
 
 
+def conversions(plot, vdd):
+    """The warm-up conversion and the twelve measured ones."""
+    found = codes.read_codes(plot, DATA, "v(ready)", vdd)
+    if len(found) != CONVERSIONS + 1:
+        raise codes.WaveformError(f"{len(found)} conversions finished, and {CONVERSIONS + 1} were expected")
+    return found
+
+
+def plates_at_strobes(plot, vdd):
+    """v(top) - v(top_replica) just before each strobe of the twelve measured conversions, in V.
+
+    One row a conversion, B7 to B0. Each conversion must hold exactly eight strobes between the
+    ready pulse before it and its own.
+    """
+    found = conversions(plot, vdd)
+    time_axis = plot["time"]
+    falls = codes.crossings(time_axis, plot[STROBE], vdd / 2, False)
+    plate = plot[PLATES[0]] - plot[PLATES[1]]
+    if not np.all(np.isfinite(plate)):
+        raise codes.WaveformError("the plates hold values that are NaN or infinite")
+    rows = []
+    for before, conversion in zip(found[:-1], found[1:]):
+        inside = falls[(falls > before.start) & (falls < conversion.start)]
+        if len(inside) != TRIALS:
+            raise codes.WaveformError(f"{len(inside)} strobes in the conversion that ends at "
+                                      f"{conversion.start * 1e9:.1f} ns, and {TRIALS} were expected")
+        rows.append(np.interp(inside - READ_AHEAD, time_axis, plate))
+    return np.array(rows)
+
+
+def largest_difference(first, second):
+    """The difference first - second of largest size, sign kept."""
+    first, second = np.asarray(first, float), np.asarray(second, float)
+    if first.shape != second.shape or not first.size:
+        raise ValueError(f"{first.shape} values against {second.shape}")
+    difference = (first - second).ravel()
+    if not np.all(np.isfinite(difference)):
+        raise ValueError("the values to compare are not finite")
+    return float(difference[np.argmax(np.abs(difference))])
+
+
+def agreement(transistor_codes, model_codes, plates, modelled, lsb):
+    """(largest code difference in LSB, largest strobe difference in LSB at the input), as sizes."""
+    code_difference = largest_difference(transistor_codes, model_codes)
+    strobe_difference = largest_difference(plates, modelled) / lsb
+    return abs(code_difference), abs(strobe_difference)
+
+
+def lsb_at_comparator(parameters):
+    """One LSB of input referred to the comparator's input, through a (1 - alpha)."""
+    array = sum(parameters[name] for name in ("c16", "c8", "c4", "c2", "c1", "csub"))
+    return (1 - parameters["alpha"]) * array / parameters["ctop"] * parameters["vref"] / 256
+
+
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd, vref = float(os.environ.get("SIGNOFF_VDD", "1.8")), float(os.environ.get("SIGNOFF_VREF", "0.8"))
-    print(f"reading {folder / 'adc_dc.raw'}")
+    folder, header, netlist = spice.environment()
+    vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
     try:
-        rows, error, power, shares = evaluate(raw.read_one(folder / "adc_dc.raw"), vdd, vref)
-    except (raw.RawFileError, codes.WaveformError, KeyError) as problem:
+        # Convert on transistors
+        print("running the twelve DC inputs on the converter, extracted core", flush=True)
+        start = time.perf_counter()
+        spice.run(transistor_deck(header, netlist), folder, "adc_dc")
+        plot = raw.read_one(folder / "adc_dc.raw")
+        rows, error, power, shares = evaluate(plot, vdd, vref)
+        plates = plates_at_strobes(plot, vdd)
+        print(f"transistor run took {time.perf_counter() - start:.0f} s", flush=True)
+
+        # Characterise the blocks at the same corner
+        print("characterising the blocks for the model", flush=True)
+        start = time.perf_counter()
+        parameters = block_parameters.characterise(folder, header, netlist)
+        print(f"characterisation took {time.perf_counter() - start:.1f} s", flush=True)
+
+        # Convert the same inputs on the model, noise off as in the transient
+        print("running the same inputs on the model, noise off", flush=True)
+        image = model.compile_model(folder)
+        volts = np.array([row[0] for row in rows])
+        found, modelled = model.convert(image, folder / "parameters.txt", volts, 1, noise=False,
+                                        name="agreement", strobes=True)
+    except (spice.SpiceError, raw.RawFileError, codes.WaveformError, block_parameters.ParameterError,
+            model.ModelError, KeyError, ValueError) as problem:
         print(f"error: {problem}")
         return 1
-    print("| Conversion | Input (mV) | Code | Ideal |")
-    print("|---|---|---|---|")
-    for number, (volts, code, ideal) in enumerate(rows, start=1):
-        print(f"| {number} | {volts * 1e3:.3f} | {code} | {ideal} |")
-    print(f"code_error_lsb = {error}")
-    print(f"power_uw = {power:.3f}")
+
+    # Compare codes and strobes
+    lsb = lsb_at_comparator(parameters)
+    code_difference, strobe_difference = agreement([row[1] for row in rows], found, plates, modelled, lsb)
+
+    print("| Conversion | Input (mV) | Code | Ideal | Model | Largest strobe difference (LSB) |")
+    print("|---|---|---|---|---|---|")
+    for number, ((volts_in, code, ideal), modelled_code) in enumerate(zip(rows, found), start=1):
+        worst = largest_difference(plates[number - 1], modelled[number - 1]) / lsb
+        print(f"| {number} | {volts_in * 1e3:.3f} | {code} | {ideal} | {modelled_code} | {worst:+.4f} |")
+    print("| Trial | Largest strobe difference (LSB) |")
+    print("|---|---|")
+    for trial in range(TRIALS):
+        worst = largest_difference(plates[:, trial], modelled[:, trial]) / lsb
+        print(f"| B{TRIALS - 1 - trial} | {worst:+.4f} |")
     print("| Source | Power (uW) |")
     print("|---|---|")
     for source, share in shares.items():
         print(f"| {source} | {share:.3f} |")
+    print(f"code_error_lsb = {error}")
+    print(f"power_uw = {power:.3f}")
+    print(f"code_difference_lsb = {code_difference:.0f}")
+    print(f"strobe_difference_lsb = {strobe_difference:.4f}")
     return 0
 
 

@@ -21,7 +21,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 # Where each bench's figures come from
 SOURCES = {
-    "adc_dc": "extracted core",
+    "adc_dc": "extracted core, and the model for the agreement rows",
     "comparator_offset": "extracted comparator",
     "comparator_delay": "extracted core",
     "front_end_offset": "extracted core",
@@ -29,7 +29,6 @@ SOURCES = {
     "dac_settling": "extracted core",
     "cap_weights": "extracted cap_dac",
     "model_linearity": "model",
-    "model_agreement": "model and extracted core",
     "logic_bench": "RTL and model",
     "logic_reset": "RTL",
     "logic_flow": "routed logic",
@@ -189,17 +188,21 @@ def corner_figures():
 
 
 def power_shares():
-    log = BUILD / "signoff" / "adc" / "spec" / "adc_dc" / "tt" / "post.log"
+    log = BUILD / "signoff" / "adc" / "spec" / "adc_dc" / "tt" / "command.log"
     if not log.is_file():
         raise DatasheetError(f"{log.relative_to(ROOT)} is missing")
+
+    # Read the rows of the power table alone, which follows its header line
     shares = {}
+    inside = False
     for line in log.read_text().splitlines():
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if len(cells) == 2 and cells[0] not in ("Source", "---"):
-            try:
-                shares[cells[0]] = float(cells[1])
-            except ValueError:
-                continue
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if cells == ["Source", "Power (uW)"]:
+            inside = True
+        elif inside and cells != ["---", "---"]:
+            if len(cells) != 2 or not line.startswith("|"):
+                break
+            shares[cells[0]] = float(cells[1])
     if not shares:
         raise DatasheetError(f"{log.relative_to(ROOT)} has no power table")
     return shares

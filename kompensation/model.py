@@ -29,8 +29,12 @@ def compile_model(folder):
     return image
 
 
-def convert(image, parameters, volts, seed, noise, name="model"):
-    """Codes of the model for each input voltage, one conversion each."""
+def convert(image, parameters, volts, seed, noise, name="model", strobes=False):
+    """Codes of the model for each input voltage, one conversion each.
+
+    With strobes, also the comparator input of every decision after the warm-up conversion, as an
+    array of (conversion, trial) in volts.
+    """
     image = Path(image).resolve()
     parameters = Path(parameters).resolve()
     folder = image.parent
@@ -39,12 +43,16 @@ def convert(image, parameters, volts, seed, noise, name="model"):
         raise ModelError("the inputs are empty or not finite")
     inputs = folder / f"{name}.inputs"
     codes = folder / f"{name}.codes"
+    log = folder / f"{name}.strobes"
     np.savetxt(inputs, volts, fmt="%.9e")
     codes.unlink(missing_ok=True)
+    log.unlink(missing_ok=True)
 
     # Run and require the closing line
     command = ["vvp", "-n", str(image), f"+parameters={parameters}", f"+inputs={inputs}",
                f"+codes={codes}", f"+seed={int(seed)}", f"+noise={int(bool(noise))}"]
+    if strobes:
+        command.append(f"+strobes={log}")
     result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "model run done" not in result.stdout:
@@ -56,4 +64,20 @@ def convert(image, parameters, volts, seed, noise, name="model"):
         raise ModelError(f"the model wrote {found.size} codes for {volts.size} inputs")
     if np.any(found != np.round(found)) or found.min() < 0 or found.max() > 2**BITS - 1:
         raise ModelError("the model wrote a code outside 0 to 255")
-    return found.astype(int)
+    if not strobes:
+        return found.astype(int)
+    return found.astype(int), read_strobes(log, volts.size)
+
+
+def read_strobes(path, conversions):
+    """Comparator inputs of a strobe log, one row a conversion from B7 to B0, warm-up dropped."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as problem:
+        raise ModelError(f"the strobe log {path} cannot be read: {problem}") from None
+    if table.shape != ((conversions + 1) * BITS, 2) or not np.all(np.isfinite(table)):
+        raise ModelError(f"the strobe log holds {table.shape[0]} strobes, and {(conversions + 1) * BITS} were expected")
+    trials = np.tile(np.arange(BITS - 1, -1, -1), conversions + 1)
+    if np.any(table[:, 0] != trials):
+        raise ModelError("the strobe log's trials are not B7 to B0 in each conversion")
+    return table[BITS:, 1].reshape(conversions, BITS)

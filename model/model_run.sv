@@ -58,6 +58,8 @@ module model_run;
                 $fdisplay(code_file, "%0d", data);
             if (readies > inputs.size()) begin
                 $fclose(code_file);
+                if (model.strobe_file != 0)
+                    $fclose(model.strobe_file);
                 $display("model run done: %0d conversions", inputs.size());
                 $finish;
             end
@@ -73,7 +75,7 @@ module model_run;
     end
 
     initial begin
-        string parameter_path, input_path, code_path;
+        string parameter_path, input_path, code_path, strobe_path;
         integer seed;
         integer noise_flag;
 
@@ -97,6 +99,14 @@ module model_run;
         code_file = $fopen(code_path, "w");
         if (code_file == 0)
             $fatal(1, "model run: cannot write '%s'", code_path);
+
+        // Open the strobe log where asked
+        // Each strobe writes its trial and the comparator input, the warm-up conversion included.
+        if ($value$plusargs("strobes=%s", strobe_path)) begin
+            model.strobe_file = $fopen(strobe_path, "w");
+            if (model.strobe_file == 0)
+                $fatal(1, "model run: cannot write '%s'", strobe_path);
+        end
         $display("model run: converting %0d inputs", inputs.size());
 
         // Reset, then convert with a warm-up conversion first

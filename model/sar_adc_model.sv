@@ -65,6 +65,7 @@ module sar_adc_model (
     real  delta = 0.0;
     real  diff = 0.0;
     int   strobes = 0;
+    int   strobe_file = 0;
     bit   loaded = 0;
     bit   noise_on = 0;
     integer seed = 1;
@@ -115,6 +116,10 @@ module sar_adc_model (
                + n_top - n_replica
                + switch_error[k] + error_slope[k] * v_held
                + droop * strobes * CLOCK_PERIOD;
+
+        // Log the comparator input where asked
+        if (strobe_file != 0)
+            $fdisplay(strobe_file, "%0d %.9e", k, diff);
 
         // Decide with the comparator noise, an estimate from .noise
         comp = (diff + gaussian(noise) > offset);

@@ -35,7 +35,8 @@ xlogic clk_buf rst_n comp sample top_en
 + data[7] data[6] data[5] data[4] data[3] data[2] data[1] data[0] ready vdd vss sar_logic
 
 * estimated wire loads between blocks
-* Until the core is drawn, each net between blocks carries a wire estimate of about 0.1 fF/um of route.
+* Each block is drawn on its own and the routes between blocks are not, so each net between blocks
+* carries a wire estimate of about 0.1 fF/um of route.
 cw_top top vss 4f
 cw_replica top_replica vss 4f
 cw_strobe strobe vss 3f

@@ -167,6 +167,36 @@ def test_worst_error_in_both_orders(order):
     assert codes.worst_error(found, ideal) == 2
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_error_below_the_ideal_code_in_both_orders(order):
+    print(f"worst code error below the ideal code, order {order}")
+    found, ideal = [10, 20, 30][::order], [9, 23, 30][::order]
+    assert codes.worst_error(found, ideal) == 3
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_agreement_with_model_below_transistors_in_both_orders(order):
+    print(f"model against transistors, model codes and strobes below, order {order}")
+    transistors, modelled = [100, 50, 7][::order], [99, 53, 7][::order]
+    plates = np.array([[1.0e-3, -0.2e-3], [0.4e-3, 0.0]])[::order]
+    model_plates = np.array([[0.9e-3, 0.4e-3], [0.4e-3, 0.1e-3]])[::order]
+    codes_apart, strobes_apart = adc_dc.agreement(transistors, modelled, plates, model_plates, 2e-3)
+    assert codes_apart == 3
+    assert strobes_apart == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_difference_keeps_sign_in_both_orders(order):
+    print(f"largest difference, order {order}")
+    assert adc_dc.largest_difference([0.5, -0.2, 1.0][::order], [0.3, 0.4, 1.0][::order]) == pytest.approx(-0.6)
+
+
+def test_agreement_refuses_unequal_lengths():
+    print("model against transistors, twelve codes against eleven")
+    with pytest.raises(ValueError):
+        adc_dc.agreement(list(range(12)), list(range(11)), np.zeros((12, 8)), np.zeros((12, 8)), 2e-3)
+
+
 @pytest.mark.parametrize("values", [[0.3, -0.45, 0.1], [0.1, -0.45, 0.3], [-0.45, 0.3, 0.1]])
 def test_worst_keeps_sign_in_any_order(values):
     print(f"worst of {values}")
@@ -293,3 +323,48 @@ def test_adc_dc_evaluation_on_synthetic_run(tmp_path):
     assert power == pytest.approx(1.8 * 10 + 0.8 * 2, rel=1e-6)
     assert shares["vdd"] == pytest.approx(18, rel=1e-6) and shares["vref_source"] == pytest.approx(1.6, rel=1e-6)
     assert shares["vcm_source"] == 0
+
+
+# Plates at the strobes
+
+def strobed_converter(strobes_per_conversion=8, plate_nan=False):
+    """A synthetic adc_dc run whose strobe falls in the second half of the last eight cycles of each
+    conversion, with top at 1 mV per ns of time and top_replica at 0.9 V."""
+    wanted = [0, 128, 127, 252, 3, 223, 31, 192, 32, 159, 63, 100, 64]
+    names, data = waveforms.converter(wanted, step=0.1e-9)
+    time = data[:, 0]
+    falls = []
+    for number in range(len(wanted)):
+        load = 10 * (number + 1) * waveforms.PERIOD
+        falls += [load - (trial + 0.5) * waveforms.PERIOD for trial in range(strobes_per_conversion)]
+    strobe = waveforms.steps(time, [(fall, 0) for fall in falls] + [(fall + waveforms.PERIOD / 2, 1) for fall in falls]
+                             + [(0.1e-9, 1)])
+    top = 0.9 + 1e6 * time
+    if plate_nan:
+        top[len(top) // 2] = np.nan
+    replica = np.full_like(time, 0.9)
+    names = names + list(adc_dc.PLATES) + [adc_dc.STROBE]
+    return raw.Plot("synthetic", "tran", names, np.column_stack([data, top, replica, strobe])), falls
+
+
+def test_plates_read_before_each_strobe():
+    print("plates at the strobes of a synthetic converter")
+    plot, falls = strobed_converter()
+    plates = adc_dc.plates_at_strobes(plot, waveforms.VDD)
+    assert plates.shape == (12, 8)
+    first = sorted(falls)[8:16]
+    assert plates[0] == pytest.approx([1e6 * (fall - adc_dc.READ_AHEAD) for fall in first], abs=1e-6)
+
+
+def test_missing_strobe_fails():
+    print("seven strobes a conversion")
+    plot, _ = strobed_converter(strobes_per_conversion=7)
+    with pytest.raises(codes.WaveformError, match="7 strobes"):
+        adc_dc.plates_at_strobes(plot, waveforms.VDD)
+
+
+def test_plates_with_nan_fail():
+    print("a NaN on the top plate")
+    plot, _ = strobed_converter(plate_nan=True)
+    with pytest.raises(codes.WaveformError, match="NaN"):
+        adc_dc.plates_at_strobes(plot, waveforms.VDD)
