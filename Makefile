@@ -92,12 +92,22 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn blocks' configurations are short, so they run beside the converter's, whose
+# whole-converter transients set the wall time, and their logs are printed after it.
 signoff: all
-	@status=0; \
+	@status=0; mkdir -p build/logs; others=(); pids=(); \
 	  for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue ;; esac; \
-	    echo "signoff run $$config"; \
-	    $(SIGNOFF) run $$config || status=$$?; \
+	    case $$config in *.limits.toml|$(CONFIG)) continue ;; esac; \
+	    log=build/logs/$$(basename $$config .toml).log; \
+	    echo "signoff run $$config, log in $$log"; \
+	    $(SIGNOFF) run $$config > $$log 2>&1 & pids+=($$!); others+=($$config); \
+	  done; \
+	  echo "signoff run $(CONFIG)"; \
+	  $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	  for index in $${!others[@]}; do \
+	    wait $${pids[$$index]} || status=$$?; \
+	    echo; echo "signoff run $${others[$$index]}"; \
+	    cat build/logs/$$(basename $${others[$$index]} .toml).log; \
 	  done; \
 	  $(call stamp,make signoff,signoff); \
 	  exit $$status
