@@ -7,6 +7,8 @@
 .param code_high=218
 .param vin_low={(code_low+0.5)*vref/256}
 .param vin_high={(code_high+0.5)*vref/256}
+.param vin_top={255.5*vref/256}
+.param vin_bottom={0.5*vref/256}
 
 * values for the control block
 .csparam vdd_level={vdd}
@@ -18,6 +20,8 @@
 .csparam code_high={code_high}
 .csparam vin_low={vin_low}
 .csparam vin_high={vin_high}
+.csparam vin_top={vin_top}
+.csparam vin_bottom={vin_bottom}
 
 * comparator and bias
 * Keep these the first two instances, in this order. The comparator that the control block builds
@@ -40,7 +44,8 @@ rcm vcm_source vcm 50
 ibias vdd ibias 5u
 
 * input through the column's source impedance, changed while the array samples
-vin vin_source 0 dc {vin_low} pwl(0 {vin_low} {tedge+9*tclk+1n} {vin_low} {tedge+9*tclk+1.5n} {vin_high})
+vin vin_source 0 dc {vin_low} pwl(0 {vin_low} {tedge+9*tclk+1n} {vin_low} {tedge+9*tclk+1.5n} {vin_high}
++ {tedge+19*tclk+1n} {vin_high} {tedge+19*tclk+1.5n} {vin_top} {tedge+25*tclk+1n} {vin_top} {tedge+25*tclk+1.5n} {vin_bottom})
 rin vin_source vin 1k
 
 * wire-load estimates between blocks, as in the converter, and the flip-flop input on comp
@@ -79,58 +84,122 @@ vclk clk_source 0 dc {vdd} pwl(0 {vdd}
 + {tedge+15.5*tclk-0.25n} {vdd} {tedge+15.5*tclk+0.25n} 0 {tedge+16*tclk-0.25n} 0 {tedge+16*tclk+0.25n} {vdd}
 + {tedge+16.5*tclk-0.25n} {vdd} {tedge+16.5*tclk+0.25n} 0 {tedge+17*tclk-0.25n} 0 {tedge+17*tclk+0.25n} {vdd}
 + {tedge+17.5*tclk-0.25n} {vdd} {tedge+17.5*tclk+0.25n} 0 {tedge+18*tclk-0.25n} 0 {tedge+18*tclk+0.25n} {vdd}
-+ {tedge+18.5*tclk-0.25n} {vdd} {tedge+18.5*tclk+0.25n} 0 {tedge+19*tclk-0.25n} 0 {tedge+19*tclk+0.25n} {vdd})
++ {tedge+18.5*tclk-0.25n} {vdd} {tedge+18.5*tclk+0.25n} 0 {tedge+19*tclk-0.25n} 0 {tedge+19*tclk+0.25n} {vdd}
++ {tedge+21.5*tclk-0.25n} {vdd} {tedge+21.5*tclk+0.25n} 0 {tedge+22*tclk-0.25n} 0 {tedge+22*tclk+0.25n} {vdd}
++ {tedge+22.5*tclk-0.25n} {vdd} {tedge+22.5*tclk+0.25n} 0 {tedge+23*tclk-0.25n} 0 {tedge+23*tclk+0.25n} {vdd}
++ {tedge+23.5*tclk-0.25n} {vdd} {tedge+23.5*tclk+0.25n} 0 {tedge+24*tclk-0.25n} 0 {tedge+24*tclk+0.25n} {vdd}
++ {tedge+24.5*tclk-0.25n} {vdd} {tedge+24.5*tclk+0.25n} 0 {tedge+25*tclk-0.25n} 0 {tedge+25*tclk+0.25n} {vdd}
++ {tedge+27.5*tclk-0.25n} {vdd} {tedge+27.5*tclk+0.25n} 0 {tedge+28*tclk-0.25n} 0 {tedge+28*tclk+0.25n} {vdd}
++ {tedge+28.5*tclk-0.25n} {vdd} {tedge+28.5*tclk+0.25n} 0 {tedge+29*tclk-0.25n} 0 {tedge+29*tclk+0.25n} {vdd}
++ {tedge+29.5*tclk-0.25n} {vdd} {tedge+29.5*tclk+0.25n} 0 {tedge+30*tclk-0.25n} 0 {tedge+30*tclk+0.25n} {vdd}
++ {tedge+30.5*tclk-0.25n} {vdd} {tedge+30.5*tclk+0.25n} 0 {tedge+31*tclk-0.25n} 0 {tedge+31*tclk+0.25n} {vdd})
 rclk clk_source clk 50
 
 * enables, each from a flip-flop
 * Every trial holds the input's own code, so the residue stays at half an LSB. Cycle 0 is S1 of
 * the low input, cycles 1 to 8 its trials B7 to B0, cycles 9 and 10 sample the high input and
-* cycles 11 to 18 are its trials. tq stands in for the flip-flops' clock-to-output delay. Each dc
-* value is the sampling state, and the control block alters it for the operating points.
+* cycles 11 to 18 are its trials. The bend pass then converts the centres of codes 255 and 0 along
+* their own SAR paths, whose first four trials leave residues of 16 to 128 LSB of each sign, where
+* the comparator's input pair leaves its linear range: cycles 19 and 20 sample the top input,
+* cycles 21 to 24 are its trials B7 to B4, and cycles 25 to 30 do the same for the bottom input.
+* tq stands in for the flip-flops' clock-to-output delay. Each dc value is the sampling state, and
+* the control block alters it for the operating points.
 ven_sample sample_source 0 dc {vdd} pwl(0 {vdd}
 + {tedge+1*tclk+tq-0.25n} {vdd} {tedge+1*tclk+tq+0.25n} 0
 + {tedge+9*tclk+tq-0.25n} 0 {tedge+9*tclk+tq+0.25n} {vdd}
-+ {tedge+11*tclk+tq-0.25n} {vdd} {tedge+11*tclk+tq+0.25n} 0)
++ {tedge+11*tclk+tq-0.25n} {vdd} {tedge+11*tclk+tq+0.25n} 0
++ {tedge+19*tclk+tq-0.25n} 0 {tedge+19*tclk+tq+0.25n} {vdd}
++ {tedge+21*tclk+tq-0.25n} {vdd} {tedge+21*tclk+tq+0.25n} 0
++ {tedge+25*tclk+tq-0.25n} 0 {tedge+25*tclk+tq+0.25n} {vdd}
++ {tedge+27*tclk+tq-0.25n} {vdd} {tedge+27*tclk+tq+0.25n} 0)
 ven_top_en top_en_source 0 dc {vdd} pwl(0 {vdd}
 + {tedge+0.5*tclk+tq-0.25n} {vdd} {tedge+0.5*tclk+tq+0.25n} 0
 + {tedge+9*tclk+tq-0.25n} 0 {tedge+9*tclk+tq+0.25n} {vdd}
-+ {tedge+10.5*tclk+tq-0.25n} {vdd} {tedge+10.5*tclk+tq+0.25n} 0)
++ {tedge+10.5*tclk+tq-0.25n} {vdd} {tedge+10.5*tclk+tq+0.25n} 0
++ {tedge+19*tclk+tq-0.25n} 0 {tedge+19*tclk+tq+0.25n} {vdd}
++ {tedge+20.5*tclk+tq-0.25n} {vdd} {tedge+20.5*tclk+tq+0.25n} 0
++ {tedge+25*tclk+tq-0.25n} 0 {tedge+25*tclk+tq+0.25n} {vdd}
++ {tedge+26.5*tclk+tq-0.25n} {vdd} {tedge+26.5*tclk+tq+0.25n} 0)
 ven_sub_en sub_en_source 0 dc 0 pwl(0 0
 + {tedge+1*tclk+tq-0.25n} 0 {tedge+1*tclk+tq+0.25n} {vdd}
 + {tedge+9*tclk+tq-0.25n} {vdd} {tedge+9*tclk+tq+0.25n} 0
-+ {tedge+11*tclk+tq-0.25n} 0 {tedge+11*tclk+tq+0.25n} {vdd})
++ {tedge+11*tclk+tq-0.25n} 0 {tedge+11*tclk+tq+0.25n} {vdd}
++ {tedge+19*tclk+tq-0.25n} {vdd} {tedge+19*tclk+tq+0.25n} 0
++ {tedge+21*tclk+tq-0.25n} 0 {tedge+21*tclk+tq+0.25n} {vdd}
++ {tedge+25*tclk+tq-0.25n} {vdd} {tedge+25*tclk+tq+0.25n} 0
++ {tedge+27*tclk+tq-0.25n} 0 {tedge+27*tclk+tq+0.25n} {vdd})
 ven_ref4 ref4_source 0 dc 0 pwl(0 0
-+ {tedge+11*tclk+tq-0.25n} 0 {tedge+11*tclk+tq+0.25n} {vdd})
++ {tedge+11*tclk+tq-0.25n} 0 {tedge+11*tclk+tq+0.25n} {vdd}
++ {tedge+19*tclk+tq-0.25n} {vdd} {tedge+19*tclk+tq+0.25n} 0
++ {tedge+21*tclk+tq-0.25n} 0 {tedge+21*tclk+tq+0.25n} {vdd}
++ {tedge+25*tclk+tq-0.25n} {vdd} {tedge+25*tclk+tq+0.25n} 0
++ {tedge+27*tclk+tq-0.25n} 0 {tedge+27*tclk+tq+0.25n} {vdd}
++ {tedge+28*tclk+tq-0.25n} {vdd} {tedge+28*tclk+tq+0.25n} 0)
 ven_ref3 ref3_source 0 dc 0 pwl(0 0
-+ {tedge+11*tclk+tq-0.25n} 0 {tedge+11*tclk+tq+0.25n} {vdd})
++ {tedge+11*tclk+tq-0.25n} 0 {tedge+11*tclk+tq+0.25n} {vdd}
++ {tedge+19*tclk+tq-0.25n} {vdd} {tedge+19*tclk+tq+0.25n} 0
++ {tedge+22*tclk+tq-0.25n} 0 {tedge+22*tclk+tq+0.25n} {vdd}
++ {tedge+25*tclk+tq-0.25n} {vdd} {tedge+25*tclk+tq+0.25n} 0
++ {tedge+28*tclk+tq-0.25n} 0 {tedge+28*tclk+tq+0.25n} {vdd}
++ {tedge+29*tclk+tq-0.25n} {vdd} {tedge+29*tclk+tq+0.25n} 0)
 ven_ref2 ref2_source 0 dc 0 pwl(0 0
 + {tedge+1*tclk+tq-0.25n} 0 {tedge+1*tclk+tq+0.25n} {vdd}
-+ {tedge+9*tclk+tq-0.25n} {vdd} {tedge+9*tclk+tq+0.25n} 0)
++ {tedge+9*tclk+tq-0.25n} {vdd} {tedge+9*tclk+tq+0.25n} 0
++ {tedge+23*tclk+tq-0.25n} 0 {tedge+23*tclk+tq+0.25n} {vdd}
++ {tedge+25*tclk+tq-0.25n} {vdd} {tedge+25*tclk+tq+0.25n} 0
++ {tedge+29*tclk+tq-0.25n} 0 {tedge+29*tclk+tq+0.25n} {vdd}
++ {tedge+30*tclk+tq-0.25n} {vdd} {tedge+30*tclk+tq+0.25n} 0)
 ven_ref1 ref1_source 0 dc 0 pwl(0 0
-+ {tedge+11*tclk+tq-0.25n} 0 {tedge+11*tclk+tq+0.25n} {vdd})
++ {tedge+11*tclk+tq-0.25n} 0 {tedge+11*tclk+tq+0.25n} {vdd}
++ {tedge+19*tclk+tq-0.25n} {vdd} {tedge+19*tclk+tq+0.25n} 0
++ {tedge+24*tclk+tq-0.25n} 0 {tedge+24*tclk+tq+0.25n} {vdd}
++ {tedge+25*tclk+tq-0.25n} {vdd} {tedge+25*tclk+tq+0.25n} 0
++ {tedge+30*tclk+tq-0.25n} 0 {tedge+30*tclk+tq+0.25n} {vdd})
 ven_ref0 ref0_source 0 dc 0 pwl(0 0
-+ {tedge+11*tclk+tq-0.25n} 0 {tedge+11*tclk+tq+0.25n} {vdd})
++ {tedge+11*tclk+tq-0.25n} 0 {tedge+11*tclk+tq+0.25n} {vdd}
++ {tedge+19*tclk+tq-0.25n} {vdd} {tedge+19*tclk+tq+0.25n} 0)
 ven_gnd4 gnd4_source 0 dc 0 pwl(0 0
 + {tedge+1*tclk+tq-0.25n} 0 {tedge+1*tclk+tq+0.25n} {vdd}
-+ {tedge+9*tclk+tq-0.25n} {vdd} {tedge+9*tclk+tq+0.25n} 0)
++ {tedge+9*tclk+tq-0.25n} {vdd} {tedge+9*tclk+tq+0.25n} 0
++ {tedge+28*tclk+tq-0.25n} 0 {tedge+28*tclk+tq+0.25n} {vdd})
 ven_gnd3 gnd3_source 0 dc 0 pwl(0 0
 + {tedge+1*tclk+tq-0.25n} 0 {tedge+1*tclk+tq+0.25n} {vdd}
-+ {tedge+9*tclk+tq-0.25n} {vdd} {tedge+9*tclk+tq+0.25n} 0)
++ {tedge+9*tclk+tq-0.25n} {vdd} {tedge+9*tclk+tq+0.25n} 0
++ {tedge+21*tclk+tq-0.25n} 0 {tedge+21*tclk+tq+0.25n} {vdd}
++ {tedge+22*tclk+tq-0.25n} {vdd} {tedge+22*tclk+tq+0.25n} 0
++ {tedge+27*tclk+tq-0.25n} 0 {tedge+27*tclk+tq+0.25n} {vdd}
++ {tedge+28*tclk+tq-0.25n} {vdd} {tedge+28*tclk+tq+0.25n} 0
++ {tedge+29*tclk+tq-0.25n} 0 {tedge+29*tclk+tq+0.25n} {vdd})
 ven_gnd2 gnd2_source 0 dc 0 pwl(0 0
-+ {tedge+11*tclk+tq-0.25n} 0 {tedge+11*tclk+tq+0.25n} {vdd})
++ {tedge+11*tclk+tq-0.25n} 0 {tedge+11*tclk+tq+0.25n} {vdd}
++ {tedge+19*tclk+tq-0.25n} {vdd} {tedge+19*tclk+tq+0.25n} 0
++ {tedge+21*tclk+tq-0.25n} 0 {tedge+21*tclk+tq+0.25n} {vdd}
++ {tedge+23*tclk+tq-0.25n} {vdd} {tedge+23*tclk+tq+0.25n} 0
++ {tedge+27*tclk+tq-0.25n} 0 {tedge+27*tclk+tq+0.25n} {vdd}
++ {tedge+29*tclk+tq-0.25n} {vdd} {tedge+29*tclk+tq+0.25n} 0
++ {tedge+30*tclk+tq-0.25n} 0 {tedge+30*tclk+tq+0.25n} {vdd})
 ven_gnd1 gnd1_source 0 dc 0 pwl(0 0
 + {tedge+1*tclk+tq-0.25n} 0 {tedge+1*tclk+tq+0.25n} {vdd}
-+ {tedge+9*tclk+tq-0.25n} {vdd} {tedge+9*tclk+tq+0.25n} 0)
++ {tedge+9*tclk+tq-0.25n} {vdd} {tedge+9*tclk+tq+0.25n} 0
++ {tedge+21*tclk+tq-0.25n} 0 {tedge+21*tclk+tq+0.25n} {vdd}
++ {tedge+24*tclk+tq-0.25n} {vdd} {tedge+24*tclk+tq+0.25n} 0
++ {tedge+27*tclk+tq-0.25n} 0 {tedge+27*tclk+tq+0.25n} {vdd}
++ {tedge+30*tclk+tq-0.25n} {vdd} {tedge+30*tclk+tq+0.25n} 0)
 ven_gnd0 gnd0_source 0 dc 0 pwl(0 0
 + {tedge+1*tclk+tq-0.25n} 0 {tedge+1*tclk+tq+0.25n} {vdd}
-+ {tedge+9*tclk+tq-0.25n} {vdd} {tedge+9*tclk+tq+0.25n} 0)
++ {tedge+9*tclk+tq-0.25n} {vdd} {tedge+9*tclk+tq+0.25n} 0
++ {tedge+21*tclk+tq-0.25n} 0 {tedge+21*tclk+tq+0.25n} {vdd}
++ {tedge+25*tclk+tq-0.25n} {vdd} {tedge+25*tclk+tq+0.25n} 0
++ {tedge+27*tclk+tq-0.25n} 0 {tedge+27*tclk+tq+0.25n} {vdd})
 ven_tap0 tap0_source 0 dc {vdd} pwl(0 {vdd}
 + {tedge+1*tclk+tq-0.25n} {vdd} {tedge+1*tclk+tq+0.25n} 0
 + {tedge+9*tclk+tq-0.25n} 0 {tedge+9*tclk+tq+0.25n} {vdd}
-+ {tedge+11*tclk+tq-0.25n} {vdd} {tedge+11*tclk+tq+0.25n} 0)
++ {tedge+11*tclk+tq-0.25n} {vdd} {tedge+11*tclk+tq+0.25n} 0
++ {tedge+19*tclk+tq-0.25n} 0 {tedge+19*tclk+tq+0.25n} {vdd})
 ven_tap1 tap1_source 0 dc 0
 ven_tap2 tap2_source 0 dc 0 pwl(0 0
-+ {tedge+11*tclk+tq-0.25n} 0 {tedge+11*tclk+tq+0.25n} {vdd})
++ {tedge+11*tclk+tq-0.25n} 0 {tedge+11*tclk+tq+0.25n} {vdd}
++ {tedge+19*tclk+tq-0.25n} {vdd} {tedge+19*tclk+tq+0.25n} 0)
 ven_tap3 tap3_source 0 dc 0
 ven_tap4 tap4_source 0 dc 0
 ven_tap5 tap5_source 0 dc 0 pwl(0 0
@@ -178,6 +247,9 @@ let taps = vector(8)
 let shares = vector(6)
 let strobes_low = vector(8)
 let strobes_high = vector(8)
+let bend_plates = vector(8)
+compose bend_codes values 128 192 224 240 128 64 32 16
+compose bend_cycles values 21 22 23 24 27 28 29 30
 let temp = 0
 let imbalance_converter = 0
 let imbalance_alone = 0
@@ -200,6 +272,7 @@ let tap = 0
 let group = 0
 let trial = 0
 let step = 0
+let bend_step = 0
 
 * string taps, one operating point each, with the plates held at vcm as while sampling
 while tap < 8
@@ -290,7 +363,7 @@ alter rprobe_replica = 1e15
 * about a fifth of its time.
 save v(top) v(top_replica)
 option trtol=12
-let stop = tedge + 18.5 * tclk
+let stop = tedge + 30.5 * tclk
 tran 1n $&stop 0 20n
 option trtol=7
 let plate = v(top) - v(top_replica)
@@ -302,6 +375,14 @@ while trial < 8
   meas tran strobe find plate at=$&moment
   let strobes_high[trial] = strobe
   let trial = trial + 1
+end
+
+* read the plates before each strobe of the bend pass
+while bend_step < 8
+  let moment = tedge + (bend_cycles[bend_step] + 0.5) * tclk - 0.25e-9
+  meas tran strobe find plate at=$&moment
+  let bend_plates[bend_step] = strobe
+  let bend_step = bend_step + 1
 end
 
 * build the comparator alone, fed from 1 kohm sources onto plates of about the array's size
@@ -387,6 +468,12 @@ foreach bit 7 6 5 4 3 2 1 0
   let diff_high_$bit = strobes_high[7 - $bit]
   print diff_low_$bit diff_high_$bit
 end
+foreach index 0 1 2 3 4 5 6 7
+  let bend_code_$index = bend_codes[$index]
+  let bend_plate_$index = bend_plates[$index]
+  print bend_code_$index bend_plate_$index
+end
+print vin_top vin_bottom
 print imbalance_converter imbalance_alone
 
 * leave offset out when the bisection never left one end of its range

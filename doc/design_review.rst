@@ -6,7 +6,8 @@ worked through as a concrete failing case. Each finding below has that case, a s
 taken or the reason for none, and the test or run that covers it. The second table holds cases
 from a later reading of the plan and the specification, each checked here by the shortest
 simulation that would show it. The figures in the failing cases are the hand calculations of the
-reviews, not simulations.
+reviews, not simulations. The third and fourth tables hold the cases found on the first cut and
+on the extracted converter.
 
 First review
 ------------
@@ -206,3 +207,113 @@ specification's ranges and its CPU time was measured. Each was checked by the ru
        and ss_1v71_m40C (design notes).
      - The closing note of each change gives the adc_dc time at tt and the fresh-clone
        ``.ci/run`` time.
+
+Fourth review
+-------------
+
+The fourth table holds the cases found on the extracted converter, with its model, its logic bench
+and its four faults, and on the plan for a column of 64 converters with an offset trim, a
+calibrated mode and a power-down mode. Cases marked open are built with the calibrated mode, the
+power-down mode and the column's rails, which come after the changes closed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-19
+     - The comparator's random offset reads 1.00 and 1.48 mV on two sets of 40 draws at tt and
+       1.15 mV at ff, so the 1.5 LSB code row sits about three sigma out at ff, and about one
+       64-column array in seven holds a converter that reads two codes off untrimmed.
+     - serious
+     - A calibrated mode with an offset trim set after reset, and an untrimmed design sigma of
+       0.8 mV.
+     - Open. The offset after calibration on the model and on transistors, and comparator_offset
+       on 40 draws at every corner.
+   * - DR-20
+     - The ring's bottom-plate network was sized behind exactly 1 kohm. Behind 100 ohm the
+       systematic offset at the input is +0.19 LSB, twice its row, and a column's source is a
+       bitline or a buffer.
+     - serious
+     - Calibration through a real release behind the column's own source. The untrimmed row stays
+       at the specification's 1 kohm.
+     - Open. The calibration bench at 1 kohm and at the lowest and highest allowed source.
+   * - DR-21
+     - The latch fires on the falling clock edge with every flip-flop's master, and the array's
+       ground returns share vss with the logic, so 1 mV of bounce can shift a decision by up to
+       0.33 LSB depending on the code. Every bench has ideal rails.
+     - serious
+     - The whole-converter benches get the rail impedance of a 64-converter column, and the
+       code-dependent shift is held to 0.05 LSB.
+     - Open. adc_dc and front_end_offset on the column's rails at every corner.
+   * - DR-22
+     - dac_settling judged B7, B2, B1 and B0 on one input, while its rows say every trial.
+     - serious (bench)
+     - DAC_SETTLING_FIX
+     - DAC_SETTLING_RUN
+   * - DR-23
+     - model_agreement compared codes at twelve code centres, so a model error below about
+       1.5 LSB could not show.
+     - serious
+     - adc_dc saves v(top) - v(top_replica) 0.25 ns before each of the 96 strobes and the model
+       logs its comparator input at the same strobes. The largest difference, referred to the
+       input, is the own row strobe_difference.
+     - STROBE_RUN
+   * - DR-24
+     - Neither worst-picker behind a locked figure was tested for sign.
+     - serious
+     - pytest cases whose worst error is negative, in both orders, for the code error and for the
+       comparison of model and transistors.
+     - pytest. Removing the abs() from either function, or reversing the difference, fails them.
+   * - DR-25
+     - The capacitor fault reached the model only in a hand run.
+     - serious
+     - The own row dnl_nominal holds the DNL of the draw without mismatch at every corner, and a
+       second named fault entry plants the same slip against it.
+     - CI, fault group_unit_swapped_linearity.
+   * - DR-26
+     - CI took 41 min 45 s, because model_agreement ran the whole-converter transient again at
+       every corner and started late.
+     - serious
+     - adc_dc runs the transistors and then the model in one command bench, and model_agreement
+       reads its figure. The controller is smaller.
+     - CI_RUN
+   * - DR-27
+     - About 55 of the 153 uW at tt went to clocking 37 flip-flops on a free-running clock.
+     - minor
+     - CONTROLLER_FIX
+     - CONTROLLER_RUN
+   * - DR-28
+     - Calibration with top_en held at 1 never sees the release, so it misses the injection that
+       depends on the source.
+     - serious
+     - Each calibration step is a real release with the bottom plates on vin.
+     - Open. The calibration bench at three source impedances.
+   * - DR-29
+     - A trim step of 0.1 LSB against a 0.1 LSB row, with 0.115 LSB of decision noise at ff.
+     - serious
+     - A step of at most 0.05 LSB and about 32 counted decisions at the final code.
+     - Open. The offset after calibration on 100 model draws a corner.
+   * - DR-30
+     - Power-down could not reach 100 nA with the bench's bias source and the kit cells' leakage,
+       and a stopped bias restarts too slowly.
+     - serious
+     - The tail is cut by a series switch while vbn stays biased, and the row is 1 uA with the
+       bias off.
+     - Open. A power-down bench at ff_1v89_85C and a first conversion after pd at the slow
+       corner.
+   * - DR-31
+     - The CPU budget was half the real figure.
+     - serious
+     - Transistor calibration on three draws a corner, statistics from the model.
+     - Open. The fresh-clone CI time.
+   * - DR-32
+     - A 10 kohm source does not settle a full-scale step in the two sampling cycles.
+     - serious
+     - The README states the highest source impedance that settles to 0.5 LSB at the slow
+       corner.
+     - Open. A full-scale step at that impedance at the slow corner.

@@ -13,16 +13,19 @@ CLOCK_PERIOD = 1 / 30e6
 TRIALS = range(7, -1, -1)
 CAPACITORS = ["c16", "c8", "c4", "c2", "c1"]
 TAPS = [f"tap{tap}" for tap in range(8)]
+BENDS = range(8)
 
 # Names of the parameter file, in the order written
 NAMES = (["vref", "vcm", "temp"] + CAPACITORS + ["csub", "ctop", "creplica", "alpha"] + TAPS
          + ["offset", "noise"] + [f"error{trial}" for trial in TRIALS]
-         + [f"slope{trial}" for trial in TRIALS] + ["droop"])
+         + [f"slope{trial}" for trial in TRIALS] + ["droop"]
+         + [f"bend_delta{step}" for step in BENDS] + [f"bend{step}" for step in BENDS])
 
 # Figures that the deck prints
 FIGURES = (["vref", "vcm", "temp"] + CAPACITORS + ["csub", "ctop", "creplica", "alpha"] + TAPS
            + ["offset", "noise", "droop", "vin_low", "vin_high", "code_low", "code_high"]
            + [f"diff_{side}_{trial}" for side in ("low", "high") for trial in TRIALS]
+           + ["vin_top", "vin_bottom"] + [f"bend_{kind}_{step}" for kind in ("code", "plate") for step in BENDS]
            + ["imbalance_converter", "imbalance_alone"])
 
 # The comparator built alone in the deck must hold the converter comparator's mismatch draw. Its
@@ -101,6 +104,29 @@ def switch_errors(figures):
     return errors, slopes
 
 
+def bends(figures, errors, slopes):
+    """(delta, bend) of each step of the bend pass: the plates against the linear model, in V.
+
+    Steps 0 to 3 are trials B7 to B4 of the top input and steps 4 to 7 those of the bottom input,
+    so each takes its trial's switch error, slope and droop.
+    """
+    found = []
+    for step in BENDS:
+        code = figures[f"bend_code_{step}"]
+        if code != round(code) or not 0 <= code <= 255:
+            raise ParameterError(f"bend_code_{step} = {code} is no 8-bit code")
+        trial = 7 - step % 4
+        vin = figures["vin_top"] if step < 4 else figures["vin_bottom"]
+        delta = top_step(figures, int(code), vin)
+        linear = ((1 - figures["alpha"]) * delta + errors[trial] + slopes[trial] * vin
+                  + figures["droop"] * (8 - trial) * CLOCK_PERIOD)
+        found.append((delta, figures[f"bend_plate_{step}"] - linear))
+    deltas = [delta for delta, _ in found]
+    if min(deltas) >= 0 or max(deltas) <= 0 or len(set(deltas)) != len(deltas):
+        raise ParameterError("the bend pass must step to distinct residues of both signs")
+    return found
+
+
 def parameters(figures):
     """The parameter file's values, in its order."""
     check_draw(figures)
@@ -108,6 +134,9 @@ def parameters(figures):
     values = {name: figures[name] for name in NAMES if name in figures}
     values.update({f"error{trial}": errors[trial] for trial in TRIALS})
     values.update({f"slope{trial}": slopes[trial] for trial in TRIALS})
+    for step, (delta, bend) in enumerate(bends(figures, errors, slopes)):
+        values[f"bend_delta{step}"] = delta
+        values[f"bend{step}"] = bend
     return {name: values[name] for name in NAMES}
 
 
@@ -176,6 +205,8 @@ def report(values):
     lines += [f"error{trial}_uv = {values[f'error{trial}'] * 1e6:.6g}" for trial in TRIALS]
     lines += [f"slope{trial}_uv_per_v = {values[f'slope{trial}'] * 1e6:.6g}" for trial in TRIALS]
     lines.append(f"droop_v_per_s = {values['droop']:.6g}")
+    lines += [f"bend_delta{step}_mv = {values[f'bend_delta{step}'] * 1e3:.6g}" for step in BENDS]
+    lines += [f"bend{step}_mv = {values[f'bend{step}'] * 1e3:.6g}" for step in BENDS]
     return lines
 
 

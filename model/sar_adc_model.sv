@@ -21,7 +21,9 @@ module sar_adc_model (
     localparam real KELVIN = 273.15;
     localparam real CLOCK_PERIOD = 1.0 / 30.0e6;
     localparam int  NOISE_SCALE = 1000000;
-    localparam int  PARAMETER_COUNT = 39;
+    localparam int  PARAMETER_COUNT = 55;
+    localparam int  BEND_POINTS = 8;
+    localparam int  BEND_KNOTS = BEND_POINTS + 1;
 
     // Block parameters
     real vref, vcm, temp;
@@ -34,6 +36,11 @@ module sar_adc_model (
     real switch_error[8];
     real error_slope[8];
     real droop;
+    real bend_delta[BEND_POINTS];
+    real bend_shift[BEND_POINTS];
+    real bend_x[BEND_KNOTS];
+    real bend_y[BEND_KNOTS];
+    real bend_slope[BEND_KNOTS];
 
     // Names in the file
     string names[PARAMETER_COUNT] = '{
@@ -43,7 +50,10 @@ module sar_adc_model (
         "offset", "noise",
         "error7", "error6", "error5", "error4", "error3", "error2", "error1", "error0",
         "slope7", "slope6", "slope5", "slope4", "slope3", "slope2", "slope1", "slope0",
-        "droop"
+        "droop",
+        "bend_delta0", "bend_delta1", "bend_delta2", "bend_delta3",
+        "bend_delta4", "bend_delta5", "bend_delta6", "bend_delta7",
+        "bend0", "bend1", "bend2", "bend3", "bend4", "bend5", "bend6", "bend7"
     };
     real values[PARAMETER_COUNT];
     int  lines_of[PARAMETER_COUNT];
@@ -112,7 +122,7 @@ module sar_adc_model (
         // Charge equation of trial k
         v_dac = (ref_charge[ref_en] + sub_charge[tap_en]) / c_array;
         delta = attenuation * (v_dac - v_held);
-        diff = (1.0 - alpha) * delta
+        diff = (1.0 - alpha) * delta + bend(delta)
                + n_top - n_replica
                + switch_error[k] + error_slope[k] * v_held
                + droop * strobes * CLOCK_PERIOD;
@@ -124,6 +134,71 @@ module sar_adc_model (
         // Decide with the comparator noise, an estimate from .noise
         comp = (diff + gaussian(noise) > offset);
     endtask
+
+    // Tabulate the bend through its points and (0, 0)
+    // The comparator input leaves the charge equation once the input pair is steered, so the model
+    // adds the shift measured at eight residues. A monotone cubic (Fritsch and Carlson) joins the
+    // points, because straight lines miss the bend between the measured residues by up to 0.5 LSB.
+    task automatic tabulate_bends();
+        real swap;
+        real secant[BEND_KNOTS - 1];
+        bend_x[0] = 0.0;
+        bend_y[0] = 0.0;
+        for (int j = 0; j < BEND_POINTS; j++) begin
+            bend_x[j + 1] = bend_delta[j];
+            bend_y[j + 1] = bend_shift[j];
+        end
+
+        // Sort the knots by residue
+        for (int i = 0; i < BEND_KNOTS; i++)
+            for (int j = 0; j < BEND_KNOTS - 1 - i; j++)
+                if (bend_x[j] > bend_x[j + 1]) begin
+                    swap = bend_x[j];
+                    bend_x[j] = bend_x[j + 1];
+                    bend_x[j + 1] = swap;
+                    swap = bend_y[j];
+                    bend_y[j] = bend_y[j + 1];
+                    bend_y[j + 1] = swap;
+                end
+        for (int j = 0; j < BEND_KNOTS - 1; j++)
+            if (!(bend_x[j] < bend_x[j + 1]))
+                $fatal(1, "model: two bend points share the residue %g V", bend_x[j]);
+        if (!(bend_x[0] < 0.0 && bend_x[BEND_KNOTS - 1] > 0.0))
+            $fatal(1, "model: the bend points must hold residues of both signs");
+
+        // Set the slope at each knot
+        for (int j = 0; j < BEND_KNOTS - 1; j++)
+            secant[j] = (bend_y[j + 1] - bend_y[j]) / (bend_x[j + 1] - bend_x[j]);
+        bend_slope[0] = secant[0];
+        bend_slope[BEND_KNOTS - 1] = secant[BEND_KNOTS - 2];
+        for (int j = 1; j < BEND_KNOTS - 1; j++)
+            if (secant[j - 1] * secant[j] <= 0.0)
+                bend_slope[j] = 0.0;
+            else
+                bend_slope[j] = 3.0 * (secant[j - 1] + secant[j])
+                                / ((2.0 * secant[j] + secant[j - 1]) / secant[j - 1]
+                                   + (secant[j] + 2.0 * secant[j - 1]) / secant[j]);
+    endtask
+
+    // Shift of the comparator input at residue x
+    // Past the outer points the bend carries on along their slopes.
+    function automatic real bend(real x);
+        real width, t, h00, h10, h01, h11;
+        int j = 0;
+        if (x <= bend_x[0])
+            return bend_y[0] + bend_slope[0] * (x - bend_x[0]);
+        if (x >= bend_x[BEND_KNOTS - 1])
+            return bend_y[BEND_KNOTS - 1] + bend_slope[BEND_KNOTS - 1] * (x - bend_x[BEND_KNOTS - 1]);
+        while (bend_x[j + 1] < x)
+            j++;
+        width = bend_x[j + 1] - bend_x[j];
+        t = (x - bend_x[j]) / width;
+        h00 = (1.0 + 2.0 * t) * (1.0 - t) ** 2;
+        h10 = t * (1.0 - t) ** 2;
+        h01 = t ** 2 * (3.0 - 2.0 * t);
+        h11 = t ** 2 * (t - 1.0);
+        return h00 * bend_y[j] + h10 * width * bend_slope[j] + h01 * bend_y[j + 1] + h11 * width * bend_slope[j + 1];
+    endfunction
 
     function automatic int tap_index(logic [7:0] onehot);
         for (int t = 0; t < 8; t++)
@@ -248,6 +323,11 @@ module sar_adc_model (
             switch_error[k] = value_of($sformatf("error%0d", k));
             error_slope[k] = value_of($sformatf("slope%0d", k));
         end
+        for (int j = 0; j < BEND_POINTS; j++) begin
+            bend_delta[j] = value_of($sformatf("bend_delta%0d", j));
+            bend_shift[j] = value_of($sformatf("bend%0d", j));
+        end
+        tabulate_bends();
 
         // Check the physical ranges
         if (!(vref > 0.0))

@@ -10,7 +10,8 @@ from kompensation import block_parameters, spice
 CASE = Path(__file__).parent / "cases" / "block_parameters_printed.txt"
 
 # Values behind the printed case: ideal 40 fF units, a = 0.8, alpha = 0.08, error k of
-# 10 uV (k + 1), slope k of -100 uV/V (k + 1) and a droop of 150 V/s.
+# 10 uV (k + 1), slope k of -100 uV/V (k + 1), a droop of 150 V/s, and a bend of -0.5 mV (j + 1)
+# at step j of the bend pass.
 TRIALS = range(8)
 
 
@@ -37,6 +38,19 @@ def test_known_answer_of_printed_lines():
     for trial in TRIALS:
         assert values[f"error{trial}"] == pytest.approx(10e-6 * (trial + 1), abs=1e-12)
         assert values[f"slope{trial}"] == pytest.approx(-100e-6 * (trial + 1), abs=1e-11)
+    for step in range(8):
+        assert values[f"bend{step}"] == pytest.approx(-0.5e-3 * (step + 1), abs=1e-9)
+    assert values["bend_delta0"] == pytest.approx(0.8 * (128 / 256 * 0.8 - 255.5 / 256 * 0.8), rel=1e-9)
+    assert values["bend_delta7"] == pytest.approx(0.8 * (16 / 256 * 0.8 - 0.5 / 256 * 0.8), rel=1e-9)
+
+
+def test_bend_pass_on_one_side_fails():
+    print("a bend pass whose residues all have one sign must fail")
+    text = printed()
+    for step in range(4, 8):
+        text = replaced(text, f"bend_code_{step}", f"bend_code_{step} = 0")
+    with pytest.raises(block_parameters.ParameterError, match="both signs"):
+        block_parameters.parameters(block_parameters.read_figures(text))
 
 
 def test_swapped_inputs_change_the_answer():

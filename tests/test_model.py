@@ -107,3 +107,18 @@ def test_model_refuses_nan_inputs(image):
     print("NaN input to the model")
     with pytest.raises(model.ModelError):
         model.convert(image, IDEAL, [0.4, float("nan")], 1, noise=False)
+
+
+def test_model_adds_the_bend_at_its_points(image, tmp_path):
+    print("model with a bend of -2 mV at the residue of B7 for an input at the centre of code 0")
+    vin = 0.5 * VREF / 256
+    attenuation = 1.1008e-12 / 1.32626506e-12
+    delta = attenuation * (VREF / 2 - vin)
+    text = IDEAL.read_text().replace("bend_delta0 0.33", f"bend_delta0 {delta:.12g}").replace("bend0 0", "bend0 -0.002")
+    bent = tmp_path / "bent.txt"
+    bent.write_text(text)
+    _, plain = model.convert(image, IDEAL, [vin], 1, noise=False, strobes=True)
+    _, shifted = model.convert(image, bent, [vin], 1, noise=False, strobes=True)
+    assert plain[0, 0] == pytest.approx(delta, rel=1e-6)
+    assert shifted[0, 0] - plain[0, 0] == pytest.approx(-0.002, abs=1e-9)
+    assert np.all(np.abs(shifted[0, 4:] - plain[0, 4:]) < 1e-9)
