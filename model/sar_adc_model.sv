@@ -24,6 +24,7 @@ module sar_adc_model (
     localparam int  PARAMETER_COUNT = 55;
     localparam int  BEND_POINTS = 8;
     localparam int  BEND_KNOTS = BEND_POINTS + 1;
+    localparam int  BEND_TABLE = 1024;
 
     // Block parameters
     real vref, vcm, temp;
@@ -41,6 +42,8 @@ module sar_adc_model (
     real bend_x[BEND_KNOTS];
     real bend_y[BEND_KNOTS];
     real bend_slope[BEND_KNOTS];
+    real bend_table[BEND_TABLE + 1];
+    real bend_step;
 
     // Names in the file
     string names[PARAMETER_COUNT] = '{
@@ -178,18 +181,35 @@ module sar_adc_model (
                 bend_slope[j] = 3.0 * (secant[j - 1] + secant[j])
                                 / ((2.0 * secant[j] + secant[j - 1]) / secant[j - 1]
                                    + (secant[j] + 2.0 * secant[j - 1]) / secant[j]);
+
+        // Sample the cubic finely between the outer points
+        // A lookup runs several times faster in Icarus than the cubic, which every decision needs.
+        bend_step = (bend_x[BEND_KNOTS - 1] - bend_x[0]) / BEND_TABLE;
+        for (int i = 0; i <= BEND_TABLE; i++)
+            bend_table[i] = bend_cubic(bend_x[0] + i * bend_step);
     endtask
 
     // Shift of the comparator input at residue x
     // Past the outer points the bend carries on along their slopes.
-    function automatic real bend(real x);
-        real width, t, h00, h10, h01, h11;
-        int j = 0;
+    function real bend(input real x);
+        real position;
+        int i;
         if (x <= bend_x[0])
             return bend_y[0] + bend_slope[0] * (x - bend_x[0]);
         if (x >= bend_x[BEND_KNOTS - 1])
             return bend_y[BEND_KNOTS - 1] + bend_slope[BEND_KNOTS - 1] * (x - bend_x[BEND_KNOTS - 1]);
-        while (bend_x[j + 1] < x)
+        position = (x - bend_x[0]) / bend_step;
+        i = $rtoi(position);
+        if (i >= BEND_TABLE)
+            i = BEND_TABLE - 1;
+        return bend_table[i] + (position - i) * (bend_table[i + 1] - bend_table[i]);
+    endfunction
+
+    // Monotone cubic between the knots
+    function automatic real bend_cubic(real x);
+        real width, t, h00, h10, h01, h11;
+        int j = 0;
+        while (j < BEND_KNOTS - 2 && bend_x[j + 1] < x)
             j++;
         width = bend_x[j + 1] - bend_x[j];
         t = (x - bend_x[j]) / width;
