@@ -25,6 +25,8 @@ TRIALS = 8
 SAMPLE_CYCLES = 8.5
 # The plates are read this long before the strobe falls, as the block-parameter deck reads them.
 READ_AHEAD = 0.25e-9
+# Strobes whose residue is within this many LSB of the input decide the code.
+NEAR_LSB = 4
 
 
 def transistor_deck(header, netlist):
@@ -93,10 +95,15 @@ def largest_difference(first, second):
 
 
 def agreement(transistor_codes, model_codes, plates, modelled, lsb):
-    """(largest code difference in LSB, largest strobe difference in LSB at the input), as sizes."""
+    """Sizes of the largest differences, in LSB at the input: codes, every strobe, and the strobes
+    whose modelled residue is within NEAR_LSB."""
     code_difference = largest_difference(transistor_codes, model_codes)
     strobe_difference = largest_difference(plates, modelled) / lsb
-    return abs(code_difference), abs(strobe_difference)
+    near = np.abs(np.asarray(modelled, float)) <= NEAR_LSB * lsb
+    if not np.any(near):
+        raise ValueError(f"no strobe has a residue within {NEAR_LSB} LSB")
+    near_difference = largest_difference(np.asarray(plates, float)[near], np.asarray(modelled, float)[near]) / lsb
+    return abs(code_difference), abs(strobe_difference), abs(near_difference)
 
 
 def lsb_at_comparator(parameters):
@@ -137,7 +144,8 @@ def main():
 
     # Compare codes and strobes
     lsb = lsb_at_comparator(parameters)
-    code_difference, strobe_difference = agreement([row[1] for row in rows], found, plates, modelled, lsb)
+    code_difference, strobe_difference, near_difference = agreement([row[1] for row in rows], found, plates,
+                                                                    modelled, lsb)
 
     print("| Conversion | Input (mV) | Code | Ideal | Model | Largest strobe difference (LSB) |")
     print("|---|---|---|---|---|---|")
@@ -157,6 +165,7 @@ def main():
     print(f"power_uw = {power:.3f}")
     print(f"code_difference_lsb = {code_difference:.0f}")
     print(f"strobe_difference_lsb = {strobe_difference:.4f}")
+    print(f"strobe_difference_near_lsb = {near_difference:.4f}")
     return 0
 
 

@@ -178,17 +178,27 @@ def test_worst_error_below_the_ideal_code_in_both_orders(order):
 def test_agreement_with_model_below_transistors_in_both_orders(order):
     print(f"model against transistors, model codes and strobes below, order {order}")
     transistors, modelled = [100, 50, 7][::order], [99, 53, 7][::order]
-    plates = np.array([[1.0e-3, -0.2e-3], [0.4e-3, 0.0]])[::order]
-    model_plates = np.array([[0.9e-3, 0.4e-3], [0.4e-3, 0.1e-3]])[::order]
-    codes_apart, strobes_apart = adc_dc.agreement(transistors, modelled, plates, model_plates, 2e-3)
+    plates = np.array([[20e-3, -0.2e-3], [0.4e-3, 0.0]])[::order]
+    model_plates = np.array([[21e-3, 0.4e-3], [0.5e-3, 0.1e-3]])[::order]
+    codes_apart, strobes_apart, near_apart = adc_dc.agreement(transistors, modelled, plates, model_plates, 2e-3)
     assert codes_apart == 3
-    assert strobes_apart == pytest.approx(0.3)
+    assert strobes_apart == pytest.approx(0.5)
+    assert near_apart == pytest.approx(0.3)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_largest_difference_keeps_sign_in_both_orders(order):
     print(f"largest difference, order {order}")
     assert adc_dc.largest_difference([0.5, -0.2, 1.0][::order], [0.3, 0.4, 1.0][::order]) == pytest.approx(-0.6)
+
+
+def test_agreement_near_strobes_exclude_large_residues():
+    print("strobes near zero residue, one large residue far off")
+    plates = np.array([[0.5, 1e-3, -1e-3]])
+    model_plates = np.array([[0.45, 1.2e-3, -1.1e-3]])
+    _, strobes_apart, near_apart = adc_dc.agreement([1], [1], plates, model_plates, 1e-3)
+    assert strobes_apart == pytest.approx(50)
+    assert near_apart == pytest.approx(0.2)
 
 
 def test_agreement_refuses_unequal_lengths():
