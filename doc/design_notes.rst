@@ -179,6 +179,16 @@ Empty route report read as clean
    report could not be told from a broken one. The flow script also requires the router's last
    violation count in its log and fails when either is missing.
 
+Kit instance named cell
+   slang stopped at the controller's clock gate with "expected a declaration name", because
+   ``cell`` is a keyword of SystemVerilog configurations and the kit cell's instance had that
+   name. The kit instances are now named ``kit``.
+
+Constant selects in always_comb
+   Icarus 13 printed a "sorry" for every constant bit select of tap_en inside an always_comb
+   block and made the block sensitive to the whole vector. The next tap and the trial chain of
+   the controller are now continuous assignments, which compile without a message.
+
 Whole converter
 ---------------
 

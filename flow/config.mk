@@ -8,8 +8,9 @@ export PLATFORM = sky130hd
 export PROJECT_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
 export WORK_HOME ?= $(PROJECT_ROOT)/build/flow
 
-# Read the RTL through slang
-# Yosys's own reader rejects the size casts such as 3'(...) in sar_logic.sv.
+# Read the RTL through slang, as the synthesis of the simulated netlist does
+# The stock flow defines SYNTHESIS for slang, which selects the kit cells of the
+# clock gates and of the flop with both outputs.
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/sar_logic.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(PROJECT_ROOT)/flow/sar_logic.sdc

@@ -6,6 +6,8 @@ set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_h
 set ::env(TMPDIR) /tmp
 
 # Keep to plain gates and flops at unit drive
+# The clock gates and the flop with both outputs are instantiated in the RTL,
+# which this list does not touch.
 set dont_use {
     *_0 *_2 *_3 *_4 *_6 *_8 *_12 *_16
     *lpflow* *probe* *clkbuf* *clkinv* *clkdly* *dlygate* *dlymetal*
@@ -18,8 +20,9 @@ foreach pattern $dont_use {
 }
 
 # Read the design and the cell library
+# SYNTHESIS selects the kit cells in place of their behavioural bodies.
 yosys read_liberty -lib $liberty
-yosys read_slang rtl/sar_logic.sv --top sar_logic
+yosys read_slang -D SYNTHESIS rtl/sar_logic.sv --top sar_logic
 yosys hierarchy -check -top sar_logic
 
 # Synthesise

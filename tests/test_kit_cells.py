@@ -1,0 +1,76 @@
+"""Behavioural bodies of the controller's kit cells against the kit's own models"""
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+STEPS = 20000
+
+BENCH = f"""
+`timescale 1ns / 1ps
+
+module kit_cells_tb;
+
+    logic clk = 1'b0, enable = 1'b0, d = 1'b0, rst_n = 1'b1;
+    logic gated_clk, kit_gated_clk, q, q_n, kit_q, kit_q_n;
+    int mismatches = 0;
+    int pick;
+    integer seed = 7;
+
+    clock_gate gate (.clk, .enable, .gated_clk);
+    sky130_fd_sc_hd__dlclkp_1 kit_gate (.CLK(clk), .GATE(enable), .GCLK(kit_gated_clk));
+    complement_flop flop (.clk, .rst_n, .d, .q, .q_n);
+    sky130_fd_sc_hd__dfrbp_1 kit_flop (.CLK(clk), .D(d), .RESET_B(rst_n), .Q(kit_q), .Q_N(kit_q_n));
+
+    initial begin
+        // Toggle one input at a time, reset least often
+        for (int step = 0; step < {STEPS}; step++) begin
+            pick = $unsigned($random(seed)) % 10;
+            if (pick < 4) clk = !clk;
+            else if (pick < 6) enable = !enable;
+            else if (pick < 9) d = !d;
+            else rst_n = !rst_n;
+
+            // Compare once the step has settled
+            #1;
+            if ({{gated_clk, q, q_n}} !== {{kit_gated_clk, kit_q, kit_q_n}}) begin
+                mismatches++;
+                if (mismatches <= 10)
+                    $display("step %0d: clk %b enable %b d %b rst_n %b, gate %b kit %b, flop %b%b kit %b%b",
+                             step, clk, enable, d, rst_n, gated_clk, kit_gated_clk, q, q_n, kit_q, kit_q_n);
+            end
+        end
+        $display("mismatches = %0d", mismatches);
+        $finish;
+    end
+
+endmodule
+"""
+
+
+def test_behavioural_bodies_match_the_kit(tmp_path):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} not found")
+    bench = tmp_path / "kit_cells_tb.sv"
+    bench.write_text(BENCH)
+    image = tmp_path / "kit_cells.vvp"
+
+    # Compile the RTL beside the kit's functional models
+    print("compiling clock_gate and complement_flop beside the kit's models")
+    command = ["iverilog", "-g2012", "-Wno-timescale", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "kit_cells_tb",
+               "-o", str(image), str(ROOT / "rtl" / "sar_logic.sv"), str(KIT_VERILOG / "primitives.v"),
+               str(KIT_VERILOG / "sky130_fd_sc_hd.v"), str(bench)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+
+    # Drive both with the same random inputs
+    print(f"comparing outputs over {STEPS} random steps")
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "mismatches = 0" in result.stdout, result.stdout

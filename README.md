@@ -141,7 +141,7 @@ of one draw with the patched array's netlist.
 |---|---|---|
 | tests/faults/latch_input_vt.patch | the comparator's latch inputs drawn as pfet_01v8 instead of pfet_01v8_lvt, in the schematic and the layout | comparator_delay at ss_1v71_m40C (11.2 ns against 5) |
 | tests/faults/group_unit_swapped.patch | one unit of the 16-unit group drawn into the 8-unit group, in the layout's array plan and the schematic | weight_error (8.02 LSB at tt against 0.1); the model's worst DNL on ss_1v71_m40C draw 1 moves from 0.11 to 8.09 LSB |
-| tests/faults/held_code.patch | the controller clears its code at the end of S0 instead of B0, so the vref gates are on during sampling | logic_bench (1134 failed checks) |
+| tests/faults/held_code.patch | the controller clears its code at the end of S0 instead of B0, so the vref gates are on during sampling | logic_bench (1812 failed checks) |
 | tests/faults/bottom_plate_off.patch | the layout loop that drops the plate vias stops one row short | LVS of cap_dac in signoff/cap_dac.toml |
 
 ### Mismatch
@@ -265,6 +265,29 @@ and raises ready for one cycle.
 | B7 | 0 | 0 | 10000 | 01111 | 1 | 0 | decides bit 7 |
 | B6 to B3 | 0 | 0 | resolved bits, trial bit set | inverse of ref_en | 1 | 0 | decides bits 6 to 3 |
 | B2 to B0 | 0 | 0 | resolved | inverse of ref_en | 1 | trial code | decides bits 2 to 0 |
+
+## Controller
+
+rtl/sar_logic.sv keeps the code in the switch enables themselves: ref_en holds bits 7 to 3 and
+the one-hot tap_en holds bits 2 to 0, and the bit on trial is the lowest one set. Every switch
+enable is a flip-flop output except top_en, which is sample gated off by the falling-edge
+flip-flop that releases the top plate. The tap and the result take their clocks from the kit's clock gate
+(sky130_fd_sc_hd__dlclkp_1), which latches its enable while clk is low, so neither gated clock
+can glitch.
+
+| Register | Flip-flops | Clock | Edges at which it changes |
+|---|---|---|---|
+| sample, sub_en | 1, its Q_N and Q (dfrbp_1) | clk | ends of S1 and B0 |
+| in_s1 | 1 | clk | ends of S0 and S1 |
+| released | 1 | clk, falling | in S1 and B7 |
+| ref_en, gnd_en | 10 | clk | ends of S1, B7 to B3 and B0 |
+| tap_en | 8 | gated, enabled in B3 to B0 | ends of B3 to B0 |
+| data | 8 | gated, enabled in B0 | end of B0 |
+| ready | 1 | clk | ends of B0 and S0 |
+
+For simulation the clock gate and the flip-flop with both outputs have behavioural bodies,
+which tests/test_kit_cells.py compares with the kit's functional models. Synthesis defines
+SYNTHESIS and gets the kit cells.
 
 ## Model
 
