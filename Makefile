@@ -56,7 +56,8 @@ logic: build/sar_logic.spice
 build/sar_logic.spice: rtl/sar_logic.sv flow/synth.tcl flow/spice_netlist.py $(CONFIG)
 	@mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -c flow/synth.tcl
-	$(PYTHON) flow/spice_netlist.py --extracted $(CONFIG) build/logic/sar_logic.json sar_logic $@
+	$(PYTHON) flow/spice_netlist.py --extracted $(CONFIG) --loads build/sar_logic_loads.spice \
+	  build/logic/sar_logic.json sar_logic $@
 
 # Typical conversion
 typ: all

@@ -48,13 +48,16 @@ vin vin_source 0 dc {vin_low} pwl(0 {vin_low} {tedge+9*tclk+1n} {vin_low} {tedge
 + {tedge+19*tclk+1n} {vin_high} {tedge+19*tclk+1.5n} {vin_top} {tedge+25*tclk+1n} {vin_top} {tedge+25*tclk+1.5n} {vin_bottom})
 rin vin_source vin 1k
 
-* wire-load estimates between blocks, as in the converter, and the flip-flop input on comp
+* wire-load estimates between blocks, as in the converter, and the controller's inputs on comp
+* The twelve gate inputs that read comp in the synthesised controller take 25.5 fF by the kit's
+* typical Liberty. A capacitor stands in for them, because their cells would double the deck's
+* time in every model draw.
 cw_top top 0 4f
 cw_replica top_replica 0 4f
 cw_sub sub 0 3f
 cw_vbn vbn 0 2f
 cw_comp comp 0 2f
-cflop comp 0 2f
+cload comp 0 25.5f
 
 * plate probes
 * Each floating plate is held at vcm through 1 Gohm for the operating points and driven through
@@ -405,7 +408,7 @@ circbyline vclk clk_source 0 pwl(0 {vdd} 0.25n {vdd} 0.75n 0)
 circbyline rclk clk_source clk 50
 circbyline cw_vbn vbn 0 2f
 circbyline cw_comp comp 0 2f
-circbyline cflop comp 0 2f
+circbyline cload comp 0 25.5f
 circbyline .nodeset v(vbn)=0.7 v(xcmp.tail)=0.2 v(xcmp.pre_n)=0.5 v(xcmp.pre_p)=0.5
 circbyline .options sparse
 circbyline .end

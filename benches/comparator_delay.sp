@@ -1,5 +1,8 @@
 * comparator_delay: strobe to comp for 1 mV after 200 mV of the opposite sign
 
+* controller cells on comp and the top_en driver, from the synthesised netlist
+.include ../build/sar_logic_loads.spice
+
 .param tclk={1/30e6}
 .param tedge={10n}
 .param tq={0.3n}
@@ -36,10 +39,11 @@ vstep step_source 0 pwl(
 rstep step_source step 50
 
 * two sampling cycles, the top plates released at the falling edge of the second, then the trials
-vtop_en top_en_source 0 pwl(0 {vdd} {tedge+1.5*tclk+tq-0.25n} {vdd} {tedge+1.5*tclk+tq+0.25n} 0)
+vreleased released_source 0 pwl(0 0 {tedge+1.5*tclk+tq-0.25n} 0 {tedge+1.5*tclk+tq+0.25n} {vdd})
 vsample sample_source 0 pwl(0 {vdd} {tedge+2*tclk+tq-0.25n} {vdd} {tedge+2*tclk+tq+0.25n} 0)
 vtrial trial_source 0 pwl(0 0 {tedge+2*tclk+tq-0.25n} 0 {tedge+2*tclk+tq+0.25n} {vdd})
-xbuf_top_en top_en_source 0 0 vdd vdd top_en sky130_fd_sc_hd__buf_2
+xbuf_released released_source 0 0 vdd vdd released sky130_fd_sc_hd__buf_2
+xtop_en released sample top_en vdd 0 sar_logic_top_en_driver
 xbuf_sample sample_source 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
 xbuf_trial trial_source 0 0 vdd vdd trial sky130_fd_sc_hd__buf_2
 
@@ -48,11 +52,11 @@ xdut top top_replica vin step vcm step sample top_en
 + trial trial trial trial trial
 + 0 0 0 0 0 trial vdd 0 cap_dac
 
-* comparator with its strobe gate, bias and flip-flop
+* comparator with its strobe gate, bias and the controller's load
 xstrobe clk sample 0 0 vdd vdd strobe sky130_fd_sc_hd__or2_1
 xbias ibias vbn vdd 0 bias
 xcmp top top_replica strobe vbn comp vdd 0 comparator
-xreg clk comp vdd 0 0 vdd vdd q sky130_fd_sc_hd__dfrtp_1
+xload comp vdd 0 sar_logic_comp_load
 
 * wire-load estimates between blocks, as in the converter
 cw_top top 0 4f

@@ -1,5 +1,8 @@
 * comparator_offset: trip point of the comparator on plate-sized floating inputs, by bisection
 
+* controller cells on comp and the top_en driver, from the synthesised netlist
+.include ../build/sar_logic_loads.spice
+
 .param tclk={1/30e6}
 .param tedge={10n}
 .param tq={0.3n}
@@ -40,9 +43,9 @@ rtrial trial_source bottom_top 50
 vquiet quiet_source 0 {vcm}
 rquiet quiet_source bottom_replica 50
 
-* strobe gate and flip-flop
+* strobe gate and the controller's load
 xstrobe clk sample 0 0 vdd vdd strobe sky130_fd_sc_hd__or2_1
-xreg clk comp vdd 0 0 vdd vdd q sky130_fd_sc_hd__dfrtp_1
+xload comp vdd 0 sar_logic_comp_load
 
 * wire-load estimates between blocks, as in the converter
 cw_top top 0 4f
@@ -50,20 +53,20 @@ cw_replica top_replica 0 4f
 cw_strobe strobe 0 3f
 
 .control
-save v(q) v(vdd) v(top) v(top_replica)
+save v(comp) v(vdd) v(top) v(top_replica)
 let low = -0.02
 let high = 0.02
 let count = 0
 
 * bisect over +-20 mV of step, one decision a trial
-* The flip-flop output after the edge that ends the trial holds the first strobe's decision, and the
+* comp at the end of the run, past the edge that ends the trial, holds the first strobe's decision, and the
 * input difference is read just before that strobe at tedge + 2.5 tclk.
 while count < 13
   let middle = (low + high) / 2
   alterparam offset = $&middle
   reset
   tran 50p 114n
-  let decision = v(q)[length(v(q)) - 1]
+  let decision = v(comp)[length(v(comp)) - 1]
   let difference = v(top) - v(top_replica)
   meas tran strobe_input find difference at=92.5n
   if decision > v(vdd)[0] / 2

@@ -50,7 +50,17 @@ def sampling():
     cycle(ref4=1, gnd2=1, gnd_rest=1, sub_en=1)
     cycle(ref4=1, ref2=1, gnd_rest=1, sub_en=1)
     cycle(top_en=1, ref4=1, ref2=1, gnd_rest=1, sub_en=1)
-    return "v", signals, {"top_en": [(moment, 0) for moment in releases]}
+    return "v", *released(signals, {"top_en": [(moment, 0) for moment in releases]})
+
+
+def released(signals, edges):
+    """The top_en levels and edges turned into those of released, which the top_en driver inverts."""
+    signals = {("released" if key == "top_en" else key): ([1 - level for level in levels] if key == "top_en" else levels)
+               for key, levels in signals.items()}
+    edges = {("released" if key == "top_en" else key): ([(moment, 1 - level) for moment, level in changes]
+                                                       if key == "top_en" else changes)
+             for key, changes in edges.items()}
+    return signals, edges
 
 
 def settling():

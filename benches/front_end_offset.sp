@@ -1,5 +1,8 @@
 * front_end_offset: trip point of the sampled front end by bisection
 
+* controller cells on comp and the top_en driver, from the synthesised netlist
+.include ../build/sar_logic_loads.spice
+
 .param tclk={1/30e6}
 .param tedge={10n}
 .param tq={0.3n}
@@ -30,10 +33,11 @@ vtrial_level level_source 0 {level+offset}
 rtrial_level level_source trial_level 50
 
 * two sampling cycles, the top plates released at the falling edge of the second, then trial B7
-vtop_en top_en_source 0 pwl(0 {vdd} {tedge+1.5*tclk+tq-0.25n} {vdd} {tedge+1.5*tclk+tq+0.25n} 0)
+vreleased released_source 0 pwl(0 0 {tedge+1.5*tclk+tq-0.25n} 0 {tedge+1.5*tclk+tq+0.25n} {vdd})
 vsample sample_source 0 pwl(0 {vdd} {tedge+2*tclk+tq-0.25n} {vdd} {tedge+2*tclk+tq+0.25n} 0)
 vtrial trial_source 0 pwl(0 0 {tedge+2*tclk+tq-0.25n} 0 {tedge+2*tclk+tq+0.25n} {vdd})
-xbuf_top_en top_en_source 0 0 vdd vdd top_en sky130_fd_sc_hd__buf_2
+xbuf_released released_source 0 0 vdd vdd released sky130_fd_sc_hd__buf_2
+xtop_en released sample top_en vdd 0 sar_logic_top_en_driver
 xbuf_sample sample_source 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
 xbuf_trial trial_source 0 0 vdd vdd trial sky130_fd_sc_hd__buf_2
 
@@ -42,11 +46,11 @@ xdut top top_replica vin trial_level vcm trial_level sample top_en
 + trial trial trial trial trial
 + 0 0 0 0 0 trial vdd 0 cap_dac
 
-* comparator with its strobe gate, bias and flip-flop
+* comparator with its strobe gate, bias and the controller's load
 xstrobe clk sample 0 0 vdd vdd strobe sky130_fd_sc_hd__or2_1
 xbias ibias vbn vdd 0 bias
 xcmp top top_replica strobe vbn comp vdd 0 comparator
-xreg clk comp vdd 0 0 vdd vdd q sky130_fd_sc_hd__dfrtp_1
+xload comp vdd 0 sar_logic_comp_load
 
 * wire-load estimates between blocks, as in the converter
 cw_top top 0 4f
@@ -54,7 +58,7 @@ cw_replica top_replica 0 4f
 cw_strobe strobe 0 3f
 
 .control
-save v(q) v(vdd) v(top) v(top_replica) v(reference)
+save v(comp) v(vdd) v(top) v(top_replica) v(reference)
 let low = -0.016
 let high = 0.016
 let count = 0
@@ -62,14 +66,14 @@ let count = 0
 * bisect over +-16 mV at the input, one decision a trial
 * Ten steps leave 31 uV of the input, well under the offset's spread, in about 70 % of the time
 * that fourteen took.
-* The flip-flop output after the edge that ends B7 holds the first strobe's decision. The input
+* comp at the end of the run, past the edge that ends B7, holds the first strobe's decision. The input
 * difference is read at 93 ns, just before that strobe at tedge + 2.5 tclk.
 while count < 10
   let middle = (low + high) / 2
   alterparam offset = $&middle
   reset
   tran 50p 114n
-  let decision = v(q)[length(v(q)) - 1]
+  let decision = v(comp)[length(v(comp)) - 1]
   let difference = v(top) - v(top_replica)
   meas tran strobe_input find difference at=93n
   if decision > v(vdd)[0] / 2

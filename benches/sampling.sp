@@ -1,5 +1,8 @@
 * sampling: input-dependent part of the sampled error
 
+* controller cells on comp and the top_en driver, from the synthesised netlist
+.include ../build/sar_logic_loads.spice
+
 .param tclk={1/30e6}
 .param tedge={10n}
 .param tq={0.3n}
@@ -67,22 +70,22 @@ vsample sample_source 0 pwl(
 + {tedge+41*tclk+tq-0.25n} 0 {tedge+41*tclk+tq+0.25n} {vdd}
 + {tedge+43*tclk+tq-0.25n} {vdd} {tedge+43*tclk+tq+0.25n} 0)
 
-vtop_en top_en_source 0 pwl(
-+ 0 {vdd}
-+ {tedge+3.5*tclk+tq-0.25n} {vdd} {tedge+3.5*tclk+tq+0.25n} 0
-+ {tedge+7*tclk+tq-0.25n} 0 {tedge+7*tclk+tq+0.25n} {vdd}
-+ {tedge+9.5*tclk+tq-0.25n} {vdd} {tedge+9.5*tclk+tq+0.25n} 0
-+ {tedge+13*tclk+tq-0.25n} 0 {tedge+13*tclk+tq+0.25n} {vdd}
-+ {tedge+15.5*tclk+tq-0.25n} {vdd} {tedge+15.5*tclk+tq+0.25n} 0
-+ {tedge+19*tclk+tq-0.25n} 0 {tedge+19*tclk+tq+0.25n} {vdd}
-+ {tedge+21.5*tclk+tq-0.25n} {vdd} {tedge+21.5*tclk+tq+0.25n} 0
-+ {tedge+25*tclk+tq-0.25n} 0 {tedge+25*tclk+tq+0.25n} {vdd}
-+ {tedge+27.5*tclk+tq-0.25n} {vdd} {tedge+27.5*tclk+tq+0.25n} 0
-+ {tedge+31*tclk+tq-0.25n} 0 {tedge+31*tclk+tq+0.25n} {vdd}
-+ {tedge+33.5*tclk+tq-0.25n} {vdd} {tedge+33.5*tclk+tq+0.25n} 0
-+ {tedge+37*tclk+tq-0.25n} 0 {tedge+37*tclk+tq+0.25n} {vdd}
-+ {tedge+39.5*tclk+tq-0.25n} {vdd} {tedge+39.5*tclk+tq+0.25n} 0
-+ {tedge+45*tclk+tq-0.25n} 0 {tedge+45*tclk+tq+0.25n} {vdd})
+vreleased released_source 0 pwl(
++ 0 0
++ {tedge+3.5*tclk+tq-0.25n} 0 {tedge+3.5*tclk+tq+0.25n} {vdd}
++ {tedge+7*tclk+tq-0.25n} {vdd} {tedge+7*tclk+tq+0.25n} 0
++ {tedge+9.5*tclk+tq-0.25n} 0 {tedge+9.5*tclk+tq+0.25n} {vdd}
++ {tedge+13*tclk+tq-0.25n} {vdd} {tedge+13*tclk+tq+0.25n} 0
++ {tedge+15.5*tclk+tq-0.25n} 0 {tedge+15.5*tclk+tq+0.25n} {vdd}
++ {tedge+19*tclk+tq-0.25n} {vdd} {tedge+19*tclk+tq+0.25n} 0
++ {tedge+21.5*tclk+tq-0.25n} 0 {tedge+21.5*tclk+tq+0.25n} {vdd}
++ {tedge+25*tclk+tq-0.25n} {vdd} {tedge+25*tclk+tq+0.25n} 0
++ {tedge+27.5*tclk+tq-0.25n} 0 {tedge+27.5*tclk+tq+0.25n} {vdd}
++ {tedge+31*tclk+tq-0.25n} {vdd} {tedge+31*tclk+tq+0.25n} 0
++ {tedge+33.5*tclk+tq-0.25n} 0 {tedge+33.5*tclk+tq+0.25n} {vdd}
++ {tedge+37*tclk+tq-0.25n} {vdd} {tedge+37*tclk+tq+0.25n} 0
++ {tedge+39.5*tclk+tq-0.25n} 0 {tedge+39.5*tclk+tq+0.25n} {vdd}
++ {tedge+45*tclk+tq-0.25n} {vdd} {tedge+45*tclk+tq+0.25n} 0)
 
 vref4 ref4_source 0 pwl(
 + 0 0
@@ -224,7 +227,12 @@ vsub_en sub_en_source 0 pwl(
 + {tedge+43*tclk+tq-0.25n} 0 {tedge+43*tclk+tq+0.25n} {vdd})
 
 xbuf_sample sample_source 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
-xbuf_top_en top_en_source 0 0 vdd vdd top_en sky130_fd_sc_hd__buf_2
+xbuf_released released_source 0 0 vdd vdd released sky130_fd_sc_hd__buf_2
+
+* top_en from the converter's own driver cell
+* Its sample input is held high, because this bench also restores the top plate while the bottom
+* plates hold a rail, which the converter never does.
+xtop_en released vdd top_en vdd 0 sar_logic_top_en_driver
 xbuf_ref4 ref4_source 0 0 vdd vdd ref_en4 sky130_fd_sc_hd__buf_2
 xbuf_ref2 ref2_source 0 0 vdd vdd ref_en2 sky130_fd_sc_hd__buf_2
 xbuf_ref_rest ref_rest_source 0 0 vdd vdd ref_en_rest sky130_fd_sc_hd__buf_2
@@ -237,7 +245,7 @@ xbuf_sub_en sub_en_source 0 0 vdd vdd sub_en sky130_fd_sc_hd__buf_2
 xbuf_tap_on vdd 0 0 vdd vdd tap_on sky130_fd_sc_hd__buf_2
 xbuf_tap_off 0 0 0 vdd vdd tap_off sky130_fd_sc_hd__buf_2
 
-* DAC, sub-DAC, comparator with its strobe gate, bias and flip-flop
+* DAC, sub-DAC, comparator with its strobe gate, bias and the controller's load
 xdut top top_replica vin vref vcm sub sample top_en
 + ref_en4 ref_en_rest ref_en2 ref_en_rest ref_en_rest
 + gnd_en4 gnd_en_rest gnd_en2 gnd_en_rest gnd_en_rest sub_en vdd 0 cap_dac
@@ -245,7 +253,7 @@ xrdac vref tap_off tap_off tap_off tap_off tap_off tap_off tap_off tap_on sub vd
 xbias ibias vbn vdd 0 bias
 xstrobe clk sample 0 0 vdd vdd strobe sky130_fd_sc_hd__or2_1
 xcmp top top_replica strobe vbn comp vdd 0 comparator
-xreg clk comp vdd 0 0 vdd vdd q sky130_fd_sc_hd__dfrtp_1
+xload comp vdd 0 sar_logic_comp_load
 
 * wire-load estimates between blocks, as in the converter
 cw_top top 0 4f

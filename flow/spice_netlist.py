@@ -225,6 +225,70 @@ def write_netlist(json_path, top, spice_path, cell_spice, config_path=None):
     return len(lines)
 
 
+def port_bit(module, name):
+    port = module["ports"].get(name)
+    if not port or len(port.get("bits", [])) != 1:
+        raise NetlistError(f"the module has no one-bit port {name}")
+    return port["bits"][0]
+
+
+def load_lines(module, namer, cell_pins, top):
+    """Subcircuits of the controller's load on comp and of its top_en driver, for the benches.
+
+    The comp load holds every cell that reads comp, with its other inputs on VGND. The driver is
+    the cell that drives top_en, with its inputs as the ports released and sample.
+    """
+    comp, top_en = port_bit(module, "comp"), port_bit(module, "top_en")
+    load, driver = [], []
+    for name, cell in module["cells"].items():
+        kind = cell["type"]
+        connections = cell.get("connections", {})
+        directions = cell.get("port_directions", {})
+        reads_comp = any(bits == [comp] and directions.get(pin) == "input" for pin, bits in connections.items())
+        drives_top_en = any(bits == [top_en] and directions.get(pin) == "output" for pin, bits in connections.items())
+        if reads_comp:
+            nodes = []
+            for pin in cell_pins[kind]:
+                if pin in SUPPLY_PINS:
+                    nodes.append(SUPPLY_PINS[pin])
+                elif connections.get(pin) == [comp]:
+                    nodes.append("comp")
+                elif directions.get(pin) == "output":
+                    nodes.append(f"open{len(load)}_{pin}")
+                else:
+                    nodes.append("VGND")
+            load.append(f"X{len(load)} {' '.join(nodes)} {kind}")
+        if drives_top_en:
+            nodes = []
+            for pin in cell_pins[kind]:
+                if pin in SUPPLY_PINS:
+                    nodes.append(SUPPLY_PINS[pin])
+                elif pin not in connections:
+                    raise NetlistError(f"pin {pin} of the top_en driver {name} is unconnected")
+                else:
+                    nodes.append(namer.node(connections[pin][0]))
+            inputs = sorted(set(nodes) - {"top_en", "VPWR", "VGND"})
+            if inputs != ["released", "sample"]:
+                raise NetlistError(f"the top_en driver {name} ({kind}) reads {', '.join(inputs)}, "
+                                   "and the benches drive it from released and sample")
+            driver.append(f"X0 {' '.join(nodes)} {kind}")
+    if not load or len(driver) != 1:
+        raise NetlistError(f"found {len(load)} cells on comp and {len(driver)} drivers of top_en")
+    return ([f"* cells of {top} that read comp", f".subckt {top}_comp_load comp VPWR VGND"] + load
+            + [f".ends {top}_comp_load", "", f"* cell of {top} that drives top_en",
+               f".subckt {top}_top_en_driver released sample top_en VPWR VGND"] + driver
+            + [f".ends {top}_top_en_driver", ""])
+
+
+def write_loads(json_path, top, load_path, cell_spice):
+    cell_pins = read_cell_pins(cell_spice)
+    module = read_module(json_path, top)
+    lines = load_lines(module, NetNamer(module), cell_pins, top)
+    with open(load_path, "w") as handle:
+        handle.write("\n".join([f"* loads of {top} from {os.path.basename(json_path)}"] + lines))
+    return sum(line.startswith("X") for line in lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("json", help="Yosys write_json netlist")
@@ -234,15 +298,21 @@ def main(argv=None):
                         help="kit SPICE that defines the cells' pin order")
     parser.add_argument("--extracted", metavar="CONFIG",
                         help="sign-off configuration that must list every cell used with parasitics = \"c\"")
+    parser.add_argument("--loads", metavar="SPICE",
+                        help="also write the subcircuits of the load on comp and of the top_en driver")
     args = parser.parse_args(argv)
 
     print(f"writing {args.spice} from {args.json}")
     try:
         count = write_netlist(args.json, args.top, args.spice, args.cell_spice, args.extracted)
+        print(f"wrote {count} cell instances of {args.top}")
+        if args.loads:
+            print(f"writing {args.loads}")
+            count = write_loads(args.json, args.top, args.loads, args.cell_spice)
+            print(f"wrote {count} cell instances of the comp load and the top_en driver")
     except NetlistError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {count} cell instances of {args.top}")
     return 0
 
 
