@@ -19,18 +19,26 @@ vclk clk_source 0 pulse(0 {vdd} {tedge-0.25n} 0.5n 0.5n {tclk/2-0.5n} {tclk})
 rclk clk_source clk_in 50
 xclkbuf clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 
-* input at the centre of code 127
-vin vin_source 0 {127.5*vref/256}
+* input paths at the centres of codes 127, 191, 64, 223, 239 and 247
+* On 191 and 64, B6 leaves half an LSB right after 63.5 LSB of the opposite sign in B7.
+vin vin_source 0 pwl(
++ 0 {127.5*vref/256}
++ {tedge+55*tclk+tq-0.25n} {127.5*vref/256} {tedge+55*tclk+tq+0.25n} {191.5*vref/256}
++ {tedge+73*tclk+tq-0.25n} {191.5*vref/256} {tedge+73*tclk+tq+0.25n} {64.5*vref/256}
++ {tedge+91*tclk+tq-0.25n} {64.5*vref/256} {tedge+91*tclk+tq+0.25n} {223.5*vref/256}
++ {tedge+115*tclk+tq-0.25n} {223.5*vref/256} {tedge+115*tclk+tq+0.25n} {239.5*vref/256}
++ {tedge+145*tclk+tq-0.25n} {239.5*vref/256} {tedge+145*tclk+tq+0.25n} {247.5*vref/256})
 rin vin_source vin 1k
 
 * enables, each from a kit buffer as from the controller's flip-flops
 * tq stands in for the flip-flops' clock-to-output delay.
-* The pwl sources of the enables are written by benches/enable_waveforms.py.
-* The conversion runs three times. The second, at one cycle a trial, is measured, and the third
-* holds each trial for four cycles to give the settled top plate. The first only gives the second
-* and third passes the same history before they sample. The trials follow code 127. quiet holds
-* the comparator's strobe off in the first three cycles of each held trial, so both passes strobe
-* once a trial and the floating top_replica carries the same kickback in each.
+* The pwl sources of the input and the enables, the transient and the strobe measures are written
+* by benches/enable_waveforms.py.
+* Each path converts three times up to its last judged trial. The second pass, at one cycle a
+* trial, is measured, and the third holds each trial for four cycles to give the settled top plate.
+* The first only gives the second and third passes the same history before they sample. quiet
+* holds the comparator's strobe off in the first three cycles of each held trial, so both passes
+* strobe once a trial and the floating top_replica carries the same kickback in each.
 ven_sample sample_source 0 pwl(
 + 0 {vdd}
 + {tedge+3*tclk+tq-0.25n} {vdd} {tedge+3*tclk+tq+0.25n} 0
@@ -38,7 +46,37 @@ ven_sample sample_source 0 pwl(
 + {tedge+13*tclk+tq-0.25n} {vdd} {tedge+13*tclk+tq+0.25n} 0
 + {tedge+21*tclk+tq-0.25n} 0 {tedge+21*tclk+tq+0.25n} {vdd}
 + {tedge+23*tclk+tq-0.25n} {vdd} {tedge+23*tclk+tq+0.25n} 0
-+ {tedge+55*tclk+tq-0.25n} 0 {tedge+55*tclk+tq+0.25n} {vdd})
++ {tedge+55*tclk+tq-0.25n} 0 {tedge+55*tclk+tq+0.25n} {vdd}
++ {tedge+57*tclk+tq-0.25n} {vdd} {tedge+57*tclk+tq+0.25n} 0
++ {tedge+59*tclk+tq-0.25n} 0 {tedge+59*tclk+tq+0.25n} {vdd}
++ {tedge+61*tclk+tq-0.25n} {vdd} {tedge+61*tclk+tq+0.25n} 0
++ {tedge+63*tclk+tq-0.25n} 0 {tedge+63*tclk+tq+0.25n} {vdd}
++ {tedge+65*tclk+tq-0.25n} {vdd} {tedge+65*tclk+tq+0.25n} 0
++ {tedge+73*tclk+tq-0.25n} 0 {tedge+73*tclk+tq+0.25n} {vdd}
++ {tedge+75*tclk+tq-0.25n} {vdd} {tedge+75*tclk+tq+0.25n} 0
++ {tedge+77*tclk+tq-0.25n} 0 {tedge+77*tclk+tq+0.25n} {vdd}
++ {tedge+79*tclk+tq-0.25n} {vdd} {tedge+79*tclk+tq+0.25n} 0
++ {tedge+81*tclk+tq-0.25n} 0 {tedge+81*tclk+tq+0.25n} {vdd}
++ {tedge+83*tclk+tq-0.25n} {vdd} {tedge+83*tclk+tq+0.25n} 0
++ {tedge+91*tclk+tq-0.25n} 0 {tedge+91*tclk+tq+0.25n} {vdd}
++ {tedge+93*tclk+tq-0.25n} {vdd} {tedge+93*tclk+tq+0.25n} 0
++ {tedge+96*tclk+tq-0.25n} 0 {tedge+96*tclk+tq+0.25n} {vdd}
++ {tedge+98*tclk+tq-0.25n} {vdd} {tedge+98*tclk+tq+0.25n} 0
++ {tedge+101*tclk+tq-0.25n} 0 {tedge+101*tclk+tq+0.25n} {vdd}
++ {tedge+103*tclk+tq-0.25n} {vdd} {tedge+103*tclk+tq+0.25n} 0
++ {tedge+115*tclk+tq-0.25n} 0 {tedge+115*tclk+tq+0.25n} {vdd}
++ {tedge+117*tclk+tq-0.25n} {vdd} {tedge+117*tclk+tq+0.25n} 0
++ {tedge+121*tclk+tq-0.25n} 0 {tedge+121*tclk+tq+0.25n} {vdd}
++ {tedge+123*tclk+tq-0.25n} {vdd} {tedge+123*tclk+tq+0.25n} 0
++ {tedge+127*tclk+tq-0.25n} 0 {tedge+127*tclk+tq+0.25n} {vdd}
++ {tedge+129*tclk+tq-0.25n} {vdd} {tedge+129*tclk+tq+0.25n} 0
++ {tedge+145*tclk+tq-0.25n} 0 {tedge+145*tclk+tq+0.25n} {vdd}
++ {tedge+147*tclk+tq-0.25n} {vdd} {tedge+147*tclk+tq+0.25n} 0
++ {tedge+152*tclk+tq-0.25n} 0 {tedge+152*tclk+tq+0.25n} {vdd}
++ {tedge+154*tclk+tq-0.25n} {vdd} {tedge+154*tclk+tq+0.25n} 0
++ {tedge+159*tclk+tq-0.25n} 0 {tedge+159*tclk+tq+0.25n} {vdd}
++ {tedge+161*tclk+tq-0.25n} {vdd} {tedge+161*tclk+tq+0.25n} 0
++ {tedge+181*tclk+tq-0.25n} 0 {tedge+181*tclk+tq+0.25n} {vdd})
 
 ven_top_en top_en_source 0 pwl(
 + 0 {vdd}
@@ -47,7 +85,37 @@ ven_top_en top_en_source 0 pwl(
 + {tedge+12.5*tclk+tq-0.25n} {vdd} {tedge+12.5*tclk+tq+0.25n} 0
 + {tedge+21*tclk+tq-0.25n} 0 {tedge+21*tclk+tq+0.25n} {vdd}
 + {tedge+22.5*tclk+tq-0.25n} {vdd} {tedge+22.5*tclk+tq+0.25n} 0
-+ {tedge+55*tclk+tq-0.25n} 0 {tedge+55*tclk+tq+0.25n} {vdd})
++ {tedge+55*tclk+tq-0.25n} 0 {tedge+55*tclk+tq+0.25n} {vdd}
++ {tedge+56.5*tclk+tq-0.25n} {vdd} {tedge+56.5*tclk+tq+0.25n} 0
++ {tedge+59*tclk+tq-0.25n} 0 {tedge+59*tclk+tq+0.25n} {vdd}
++ {tedge+60.5*tclk+tq-0.25n} {vdd} {tedge+60.5*tclk+tq+0.25n} 0
++ {tedge+63*tclk+tq-0.25n} 0 {tedge+63*tclk+tq+0.25n} {vdd}
++ {tedge+64.5*tclk+tq-0.25n} {vdd} {tedge+64.5*tclk+tq+0.25n} 0
++ {tedge+73*tclk+tq-0.25n} 0 {tedge+73*tclk+tq+0.25n} {vdd}
++ {tedge+74.5*tclk+tq-0.25n} {vdd} {tedge+74.5*tclk+tq+0.25n} 0
++ {tedge+77*tclk+tq-0.25n} 0 {tedge+77*tclk+tq+0.25n} {vdd}
++ {tedge+78.5*tclk+tq-0.25n} {vdd} {tedge+78.5*tclk+tq+0.25n} 0
++ {tedge+81*tclk+tq-0.25n} 0 {tedge+81*tclk+tq+0.25n} {vdd}
++ {tedge+82.5*tclk+tq-0.25n} {vdd} {tedge+82.5*tclk+tq+0.25n} 0
++ {tedge+91*tclk+tq-0.25n} 0 {tedge+91*tclk+tq+0.25n} {vdd}
++ {tedge+92.5*tclk+tq-0.25n} {vdd} {tedge+92.5*tclk+tq+0.25n} 0
++ {tedge+96*tclk+tq-0.25n} 0 {tedge+96*tclk+tq+0.25n} {vdd}
++ {tedge+97.5*tclk+tq-0.25n} {vdd} {tedge+97.5*tclk+tq+0.25n} 0
++ {tedge+101*tclk+tq-0.25n} 0 {tedge+101*tclk+tq+0.25n} {vdd}
++ {tedge+102.5*tclk+tq-0.25n} {vdd} {tedge+102.5*tclk+tq+0.25n} 0
++ {tedge+115*tclk+tq-0.25n} 0 {tedge+115*tclk+tq+0.25n} {vdd}
++ {tedge+116.5*tclk+tq-0.25n} {vdd} {tedge+116.5*tclk+tq+0.25n} 0
++ {tedge+121*tclk+tq-0.25n} 0 {tedge+121*tclk+tq+0.25n} {vdd}
++ {tedge+122.5*tclk+tq-0.25n} {vdd} {tedge+122.5*tclk+tq+0.25n} 0
++ {tedge+127*tclk+tq-0.25n} 0 {tedge+127*tclk+tq+0.25n} {vdd}
++ {tedge+128.5*tclk+tq-0.25n} {vdd} {tedge+128.5*tclk+tq+0.25n} 0
++ {tedge+145*tclk+tq-0.25n} 0 {tedge+145*tclk+tq+0.25n} {vdd}
++ {tedge+146.5*tclk+tq-0.25n} {vdd} {tedge+146.5*tclk+tq+0.25n} 0
++ {tedge+152*tclk+tq-0.25n} 0 {tedge+152*tclk+tq+0.25n} {vdd}
++ {tedge+153.5*tclk+tq-0.25n} {vdd} {tedge+153.5*tclk+tq+0.25n} 0
++ {tedge+159*tclk+tq-0.25n} 0 {tedge+159*tclk+tq+0.25n} {vdd}
++ {tedge+160.5*tclk+tq-0.25n} {vdd} {tedge+160.5*tclk+tq+0.25n} 0
++ {tedge+181*tclk+tq-0.25n} 0 {tedge+181*tclk+tq+0.25n} {vdd})
 
 ven_sub_en sub_en_source 0 pwl(
 + 0 0
@@ -56,7 +124,37 @@ ven_sub_en sub_en_source 0 pwl(
 + {tedge+13*tclk+tq-0.25n} 0 {tedge+13*tclk+tq+0.25n} {vdd}
 + {tedge+21*tclk+tq-0.25n} {vdd} {tedge+21*tclk+tq+0.25n} 0
 + {tedge+23*tclk+tq-0.25n} 0 {tedge+23*tclk+tq+0.25n} {vdd}
-+ {tedge+55*tclk+tq-0.25n} {vdd} {tedge+55*tclk+tq+0.25n} 0)
++ {tedge+55*tclk+tq-0.25n} {vdd} {tedge+55*tclk+tq+0.25n} 0
++ {tedge+57*tclk+tq-0.25n} 0 {tedge+57*tclk+tq+0.25n} {vdd}
++ {tedge+59*tclk+tq-0.25n} {vdd} {tedge+59*tclk+tq+0.25n} 0
++ {tedge+61*tclk+tq-0.25n} 0 {tedge+61*tclk+tq+0.25n} {vdd}
++ {tedge+63*tclk+tq-0.25n} {vdd} {tedge+63*tclk+tq+0.25n} 0
++ {tedge+65*tclk+tq-0.25n} 0 {tedge+65*tclk+tq+0.25n} {vdd}
++ {tedge+73*tclk+tq-0.25n} {vdd} {tedge+73*tclk+tq+0.25n} 0
++ {tedge+75*tclk+tq-0.25n} 0 {tedge+75*tclk+tq+0.25n} {vdd}
++ {tedge+77*tclk+tq-0.25n} {vdd} {tedge+77*tclk+tq+0.25n} 0
++ {tedge+79*tclk+tq-0.25n} 0 {tedge+79*tclk+tq+0.25n} {vdd}
++ {tedge+81*tclk+tq-0.25n} {vdd} {tedge+81*tclk+tq+0.25n} 0
++ {tedge+83*tclk+tq-0.25n} 0 {tedge+83*tclk+tq+0.25n} {vdd}
++ {tedge+91*tclk+tq-0.25n} {vdd} {tedge+91*tclk+tq+0.25n} 0
++ {tedge+93*tclk+tq-0.25n} 0 {tedge+93*tclk+tq+0.25n} {vdd}
++ {tedge+96*tclk+tq-0.25n} {vdd} {tedge+96*tclk+tq+0.25n} 0
++ {tedge+98*tclk+tq-0.25n} 0 {tedge+98*tclk+tq+0.25n} {vdd}
++ {tedge+101*tclk+tq-0.25n} {vdd} {tedge+101*tclk+tq+0.25n} 0
++ {tedge+103*tclk+tq-0.25n} 0 {tedge+103*tclk+tq+0.25n} {vdd}
++ {tedge+115*tclk+tq-0.25n} {vdd} {tedge+115*tclk+tq+0.25n} 0
++ {tedge+117*tclk+tq-0.25n} 0 {tedge+117*tclk+tq+0.25n} {vdd}
++ {tedge+121*tclk+tq-0.25n} {vdd} {tedge+121*tclk+tq+0.25n} 0
++ {tedge+123*tclk+tq-0.25n} 0 {tedge+123*tclk+tq+0.25n} {vdd}
++ {tedge+127*tclk+tq-0.25n} {vdd} {tedge+127*tclk+tq+0.25n} 0
++ {tedge+129*tclk+tq-0.25n} 0 {tedge+129*tclk+tq+0.25n} {vdd}
++ {tedge+145*tclk+tq-0.25n} {vdd} {tedge+145*tclk+tq+0.25n} 0
++ {tedge+147*tclk+tq-0.25n} 0 {tedge+147*tclk+tq+0.25n} {vdd}
++ {tedge+152*tclk+tq-0.25n} {vdd} {tedge+152*tclk+tq+0.25n} 0
++ {tedge+154*tclk+tq-0.25n} 0 {tedge+154*tclk+tq+0.25n} {vdd}
++ {tedge+159*tclk+tq-0.25n} {vdd} {tedge+159*tclk+tq+0.25n} 0
++ {tedge+161*tclk+tq-0.25n} 0 {tedge+161*tclk+tq+0.25n} {vdd}
++ {tedge+181*tclk+tq-0.25n} {vdd} {tedge+181*tclk+tq+0.25n} 0)
 
 ven_quiet quiet_source 0 pwl(
 + 0 {vdd}
@@ -79,7 +177,59 @@ ven_quiet quiet_source 0 pwl(
 + {tedge+50*tclk+tq-0.25n} {vdd} {tedge+50*tclk+tq+0.25n} 0
 + {tedge+51*tclk+tq-0.25n} 0 {tedge+51*tclk+tq+0.25n} {vdd}
 + {tedge+54*tclk+tq-0.25n} {vdd} {tedge+54*tclk+tq+0.25n} 0
-+ {tedge+55*tclk+tq-0.25n} 0 {tedge+55*tclk+tq+0.25n} {vdd})
++ {tedge+55*tclk+tq-0.25n} 0 {tedge+55*tclk+tq+0.25n} {vdd}
++ {tedge+57*tclk+tq-0.25n} {vdd} {tedge+57*tclk+tq+0.25n} 0
++ {tedge+59*tclk+tq-0.25n} 0 {tedge+59*tclk+tq+0.25n} {vdd}
++ {tedge+61*tclk+tq-0.25n} {vdd} {tedge+61*tclk+tq+0.25n} 0
++ {tedge+63*tclk+tq-0.25n} 0 {tedge+63*tclk+tq+0.25n} {vdd}
++ {tedge+68*tclk+tq-0.25n} {vdd} {tedge+68*tclk+tq+0.25n} 0
++ {tedge+69*tclk+tq-0.25n} 0 {tedge+69*tclk+tq+0.25n} {vdd}
++ {tedge+72*tclk+tq-0.25n} {vdd} {tedge+72*tclk+tq+0.25n} 0
++ {tedge+73*tclk+tq-0.25n} 0 {tedge+73*tclk+tq+0.25n} {vdd}
++ {tedge+75*tclk+tq-0.25n} {vdd} {tedge+75*tclk+tq+0.25n} 0
++ {tedge+77*tclk+tq-0.25n} 0 {tedge+77*tclk+tq+0.25n} {vdd}
++ {tedge+79*tclk+tq-0.25n} {vdd} {tedge+79*tclk+tq+0.25n} 0
++ {tedge+81*tclk+tq-0.25n} 0 {tedge+81*tclk+tq+0.25n} {vdd}
++ {tedge+86*tclk+tq-0.25n} {vdd} {tedge+86*tclk+tq+0.25n} 0
++ {tedge+87*tclk+tq-0.25n} 0 {tedge+87*tclk+tq+0.25n} {vdd}
++ {tedge+90*tclk+tq-0.25n} {vdd} {tedge+90*tclk+tq+0.25n} 0
++ {tedge+91*tclk+tq-0.25n} 0 {tedge+91*tclk+tq+0.25n} {vdd}
++ {tedge+93*tclk+tq-0.25n} {vdd} {tedge+93*tclk+tq+0.25n} 0
++ {tedge+96*tclk+tq-0.25n} 0 {tedge+96*tclk+tq+0.25n} {vdd}
++ {tedge+98*tclk+tq-0.25n} {vdd} {tedge+98*tclk+tq+0.25n} 0
++ {tedge+101*tclk+tq-0.25n} 0 {tedge+101*tclk+tq+0.25n} {vdd}
++ {tedge+106*tclk+tq-0.25n} {vdd} {tedge+106*tclk+tq+0.25n} 0
++ {tedge+107*tclk+tq-0.25n} 0 {tedge+107*tclk+tq+0.25n} {vdd}
++ {tedge+110*tclk+tq-0.25n} {vdd} {tedge+110*tclk+tq+0.25n} 0
++ {tedge+111*tclk+tq-0.25n} 0 {tedge+111*tclk+tq+0.25n} {vdd}
++ {tedge+114*tclk+tq-0.25n} {vdd} {tedge+114*tclk+tq+0.25n} 0
++ {tedge+115*tclk+tq-0.25n} 0 {tedge+115*tclk+tq+0.25n} {vdd}
++ {tedge+117*tclk+tq-0.25n} {vdd} {tedge+117*tclk+tq+0.25n} 0
++ {tedge+121*tclk+tq-0.25n} 0 {tedge+121*tclk+tq+0.25n} {vdd}
++ {tedge+123*tclk+tq-0.25n} {vdd} {tedge+123*tclk+tq+0.25n} 0
++ {tedge+127*tclk+tq-0.25n} 0 {tedge+127*tclk+tq+0.25n} {vdd}
++ {tedge+132*tclk+tq-0.25n} {vdd} {tedge+132*tclk+tq+0.25n} 0
++ {tedge+133*tclk+tq-0.25n} 0 {tedge+133*tclk+tq+0.25n} {vdd}
++ {tedge+136*tclk+tq-0.25n} {vdd} {tedge+136*tclk+tq+0.25n} 0
++ {tedge+137*tclk+tq-0.25n} 0 {tedge+137*tclk+tq+0.25n} {vdd}
++ {tedge+140*tclk+tq-0.25n} {vdd} {tedge+140*tclk+tq+0.25n} 0
++ {tedge+141*tclk+tq-0.25n} 0 {tedge+141*tclk+tq+0.25n} {vdd}
++ {tedge+144*tclk+tq-0.25n} {vdd} {tedge+144*tclk+tq+0.25n} 0
++ {tedge+145*tclk+tq-0.25n} 0 {tedge+145*tclk+tq+0.25n} {vdd}
++ {tedge+147*tclk+tq-0.25n} {vdd} {tedge+147*tclk+tq+0.25n} 0
++ {tedge+152*tclk+tq-0.25n} 0 {tedge+152*tclk+tq+0.25n} {vdd}
++ {tedge+154*tclk+tq-0.25n} {vdd} {tedge+154*tclk+tq+0.25n} 0
++ {tedge+159*tclk+tq-0.25n} 0 {tedge+159*tclk+tq+0.25n} {vdd}
++ {tedge+164*tclk+tq-0.25n} {vdd} {tedge+164*tclk+tq+0.25n} 0
++ {tedge+165*tclk+tq-0.25n} 0 {tedge+165*tclk+tq+0.25n} {vdd}
++ {tedge+168*tclk+tq-0.25n} {vdd} {tedge+168*tclk+tq+0.25n} 0
++ {tedge+169*tclk+tq-0.25n} 0 {tedge+169*tclk+tq+0.25n} {vdd}
++ {tedge+172*tclk+tq-0.25n} {vdd} {tedge+172*tclk+tq+0.25n} 0
++ {tedge+173*tclk+tq-0.25n} 0 {tedge+173*tclk+tq+0.25n} {vdd}
++ {tedge+176*tclk+tq-0.25n} {vdd} {tedge+176*tclk+tq+0.25n} 0
++ {tedge+177*tclk+tq-0.25n} 0 {tedge+177*tclk+tq+0.25n} {vdd}
++ {tedge+180*tclk+tq-0.25n} {vdd} {tedge+180*tclk+tq+0.25n} 0
++ {tedge+181*tclk+tq-0.25n} 0 {tedge+181*tclk+tq+0.25n} {vdd})
 
 ven_ref0 ref0_source 0 pwl(
 + 0 0
@@ -88,7 +238,13 @@ ven_ref0 ref0_source 0 pwl(
 + {tedge+17*tclk+tq-0.25n} 0 {tedge+17*tclk+tq+0.25n} {vdd}
 + {tedge+21*tclk+tq-0.25n} {vdd} {tedge+21*tclk+tq+0.25n} 0
 + {tedge+39*tclk+tq-0.25n} 0 {tedge+39*tclk+tq+0.25n} {vdd}
-+ {tedge+55*tclk+tq-0.25n} {vdd} {tedge+55*tclk+tq+0.25n} 0)
++ {tedge+55*tclk+tq-0.25n} {vdd} {tedge+55*tclk+tq+0.25n} 0
++ {tedge+151*tclk+tq-0.25n} 0 {tedge+151*tclk+tq+0.25n} {vdd}
++ {tedge+152*tclk+tq-0.25n} {vdd} {tedge+152*tclk+tq+0.25n} 0
++ {tedge+158*tclk+tq-0.25n} 0 {tedge+158*tclk+tq+0.25n} {vdd}
++ {tedge+159*tclk+tq-0.25n} {vdd} {tedge+159*tclk+tq+0.25n} 0
++ {tedge+177*tclk+tq-0.25n} 0 {tedge+177*tclk+tq+0.25n} {vdd}
++ {tedge+181*tclk+tq-0.25n} {vdd} {tedge+181*tclk+tq+0.25n} 0)
 
 ven_ref1 ref1_source 0 pwl(
 + 0 0
@@ -97,7 +253,19 @@ ven_ref1 ref1_source 0 pwl(
 + {tedge+16*tclk+tq-0.25n} 0 {tedge+16*tclk+tq+0.25n} {vdd}
 + {tedge+21*tclk+tq-0.25n} {vdd} {tedge+21*tclk+tq+0.25n} 0
 + {tedge+35*tclk+tq-0.25n} 0 {tedge+35*tclk+tq+0.25n} {vdd}
-+ {tedge+55*tclk+tq-0.25n} {vdd} {tedge+55*tclk+tq+0.25n} 0)
++ {tedge+55*tclk+tq-0.25n} {vdd} {tedge+55*tclk+tq+0.25n} 0
++ {tedge+120*tclk+tq-0.25n} 0 {tedge+120*tclk+tq+0.25n} {vdd}
++ {tedge+121*tclk+tq-0.25n} {vdd} {tedge+121*tclk+tq+0.25n} 0
++ {tedge+126*tclk+tq-0.25n} 0 {tedge+126*tclk+tq+0.25n} {vdd}
++ {tedge+127*tclk+tq-0.25n} {vdd} {tedge+127*tclk+tq+0.25n} 0
++ {tedge+141*tclk+tq-0.25n} 0 {tedge+141*tclk+tq+0.25n} {vdd}
++ {tedge+145*tclk+tq-0.25n} {vdd} {tedge+145*tclk+tq+0.25n} 0
++ {tedge+150*tclk+tq-0.25n} 0 {tedge+150*tclk+tq+0.25n} {vdd}
++ {tedge+152*tclk+tq-0.25n} {vdd} {tedge+152*tclk+tq+0.25n} 0
++ {tedge+157*tclk+tq-0.25n} 0 {tedge+157*tclk+tq+0.25n} {vdd}
++ {tedge+159*tclk+tq-0.25n} {vdd} {tedge+159*tclk+tq+0.25n} 0
++ {tedge+173*tclk+tq-0.25n} 0 {tedge+173*tclk+tq+0.25n} {vdd}
++ {tedge+181*tclk+tq-0.25n} {vdd} {tedge+181*tclk+tq+0.25n} 0)
 
 ven_ref2 ref2_source 0 pwl(
 + 0 0
@@ -106,7 +274,25 @@ ven_ref2 ref2_source 0 pwl(
 + {tedge+15*tclk+tq-0.25n} 0 {tedge+15*tclk+tq+0.25n} {vdd}
 + {tedge+21*tclk+tq-0.25n} {vdd} {tedge+21*tclk+tq+0.25n} 0
 + {tedge+31*tclk+tq-0.25n} 0 {tedge+31*tclk+tq+0.25n} {vdd}
-+ {tedge+55*tclk+tq-0.25n} {vdd} {tedge+55*tclk+tq+0.25n} 0)
++ {tedge+55*tclk+tq-0.25n} {vdd} {tedge+55*tclk+tq+0.25n} 0
++ {tedge+95*tclk+tq-0.25n} 0 {tedge+95*tclk+tq+0.25n} {vdd}
++ {tedge+96*tclk+tq-0.25n} {vdd} {tedge+96*tclk+tq+0.25n} 0
++ {tedge+100*tclk+tq-0.25n} 0 {tedge+100*tclk+tq+0.25n} {vdd}
++ {tedge+101*tclk+tq-0.25n} {vdd} {tedge+101*tclk+tq+0.25n} 0
++ {tedge+111*tclk+tq-0.25n} 0 {tedge+111*tclk+tq+0.25n} {vdd}
++ {tedge+115*tclk+tq-0.25n} {vdd} {tedge+115*tclk+tq+0.25n} 0
++ {tedge+119*tclk+tq-0.25n} 0 {tedge+119*tclk+tq+0.25n} {vdd}
++ {tedge+121*tclk+tq-0.25n} {vdd} {tedge+121*tclk+tq+0.25n} 0
++ {tedge+125*tclk+tq-0.25n} 0 {tedge+125*tclk+tq+0.25n} {vdd}
++ {tedge+127*tclk+tq-0.25n} {vdd} {tedge+127*tclk+tq+0.25n} 0
++ {tedge+137*tclk+tq-0.25n} 0 {tedge+137*tclk+tq+0.25n} {vdd}
++ {tedge+145*tclk+tq-0.25n} {vdd} {tedge+145*tclk+tq+0.25n} 0
++ {tedge+149*tclk+tq-0.25n} 0 {tedge+149*tclk+tq+0.25n} {vdd}
++ {tedge+152*tclk+tq-0.25n} {vdd} {tedge+152*tclk+tq+0.25n} 0
++ {tedge+156*tclk+tq-0.25n} 0 {tedge+156*tclk+tq+0.25n} {vdd}
++ {tedge+159*tclk+tq-0.25n} {vdd} {tedge+159*tclk+tq+0.25n} 0
++ {tedge+169*tclk+tq-0.25n} 0 {tedge+169*tclk+tq+0.25n} {vdd}
++ {tedge+181*tclk+tq-0.25n} {vdd} {tedge+181*tclk+tq+0.25n} 0)
 
 ven_ref3 ref3_source 0 pwl(
 + 0 0
@@ -115,7 +301,37 @@ ven_ref3 ref3_source 0 pwl(
 + {tedge+14*tclk+tq-0.25n} 0 {tedge+14*tclk+tq+0.25n} {vdd}
 + {tedge+21*tclk+tq-0.25n} {vdd} {tedge+21*tclk+tq+0.25n} 0
 + {tedge+27*tclk+tq-0.25n} 0 {tedge+27*tclk+tq+0.25n} {vdd}
-+ {tedge+55*tclk+tq-0.25n} {vdd} {tedge+55*tclk+tq+0.25n} 0)
++ {tedge+55*tclk+tq-0.25n} {vdd} {tedge+55*tclk+tq+0.25n} 0
++ {tedge+58*tclk+tq-0.25n} 0 {tedge+58*tclk+tq+0.25n} {vdd}
++ {tedge+59*tclk+tq-0.25n} {vdd} {tedge+59*tclk+tq+0.25n} 0
++ {tedge+62*tclk+tq-0.25n} 0 {tedge+62*tclk+tq+0.25n} {vdd}
++ {tedge+63*tclk+tq-0.25n} {vdd} {tedge+63*tclk+tq+0.25n} 0
++ {tedge+69*tclk+tq-0.25n} 0 {tedge+69*tclk+tq+0.25n} {vdd}
++ {tedge+73*tclk+tq-0.25n} {vdd} {tedge+73*tclk+tq+0.25n} 0
++ {tedge+76*tclk+tq-0.25n} 0 {tedge+76*tclk+tq+0.25n} {vdd}
++ {tedge+77*tclk+tq-0.25n} {vdd} {tedge+77*tclk+tq+0.25n} 0
++ {tedge+80*tclk+tq-0.25n} 0 {tedge+80*tclk+tq+0.25n} {vdd}
++ {tedge+81*tclk+tq-0.25n} {vdd} {tedge+81*tclk+tq+0.25n} 0
++ {tedge+87*tclk+tq-0.25n} 0 {tedge+87*tclk+tq+0.25n} {vdd}
++ {tedge+91*tclk+tq-0.25n} {vdd} {tedge+91*tclk+tq+0.25n} 0
++ {tedge+94*tclk+tq-0.25n} 0 {tedge+94*tclk+tq+0.25n} {vdd}
++ {tedge+96*tclk+tq-0.25n} {vdd} {tedge+96*tclk+tq+0.25n} 0
++ {tedge+99*tclk+tq-0.25n} 0 {tedge+99*tclk+tq+0.25n} {vdd}
++ {tedge+101*tclk+tq-0.25n} {vdd} {tedge+101*tclk+tq+0.25n} 0
++ {tedge+107*tclk+tq-0.25n} 0 {tedge+107*tclk+tq+0.25n} {vdd}
++ {tedge+115*tclk+tq-0.25n} {vdd} {tedge+115*tclk+tq+0.25n} 0
++ {tedge+118*tclk+tq-0.25n} 0 {tedge+118*tclk+tq+0.25n} {vdd}
++ {tedge+121*tclk+tq-0.25n} {vdd} {tedge+121*tclk+tq+0.25n} 0
++ {tedge+124*tclk+tq-0.25n} 0 {tedge+124*tclk+tq+0.25n} {vdd}
++ {tedge+127*tclk+tq-0.25n} {vdd} {tedge+127*tclk+tq+0.25n} 0
++ {tedge+133*tclk+tq-0.25n} 0 {tedge+133*tclk+tq+0.25n} {vdd}
++ {tedge+145*tclk+tq-0.25n} {vdd} {tedge+145*tclk+tq+0.25n} 0
++ {tedge+148*tclk+tq-0.25n} 0 {tedge+148*tclk+tq+0.25n} {vdd}
++ {tedge+152*tclk+tq-0.25n} {vdd} {tedge+152*tclk+tq+0.25n} 0
++ {tedge+155*tclk+tq-0.25n} 0 {tedge+155*tclk+tq+0.25n} {vdd}
++ {tedge+159*tclk+tq-0.25n} {vdd} {tedge+159*tclk+tq+0.25n} 0
++ {tedge+165*tclk+tq-0.25n} 0 {tedge+165*tclk+tq+0.25n} {vdd}
++ {tedge+181*tclk+tq-0.25n} {vdd} {tedge+181*tclk+tq+0.25n} 0)
 
 ven_ref4 ref4_source 0 pwl(
 + 0 0
@@ -124,7 +340,37 @@ ven_ref4 ref4_source 0 pwl(
 + {tedge+13*tclk+tq-0.25n} 0 {tedge+13*tclk+tq+0.25n} {vdd}
 + {tedge+14*tclk+tq-0.25n} {vdd} {tedge+14*tclk+tq+0.25n} 0
 + {tedge+23*tclk+tq-0.25n} 0 {tedge+23*tclk+tq+0.25n} {vdd}
-+ {tedge+27*tclk+tq-0.25n} {vdd} {tedge+27*tclk+tq+0.25n} 0)
++ {tedge+27*tclk+tq-0.25n} {vdd} {tedge+27*tclk+tq+0.25n} 0
++ {tedge+57*tclk+tq-0.25n} 0 {tedge+57*tclk+tq+0.25n} {vdd}
++ {tedge+59*tclk+tq-0.25n} {vdd} {tedge+59*tclk+tq+0.25n} 0
++ {tedge+61*tclk+tq-0.25n} 0 {tedge+61*tclk+tq+0.25n} {vdd}
++ {tedge+63*tclk+tq-0.25n} {vdd} {tedge+63*tclk+tq+0.25n} 0
++ {tedge+65*tclk+tq-0.25n} 0 {tedge+65*tclk+tq+0.25n} {vdd}
++ {tedge+73*tclk+tq-0.25n} {vdd} {tedge+73*tclk+tq+0.25n} 0
++ {tedge+75*tclk+tq-0.25n} 0 {tedge+75*tclk+tq+0.25n} {vdd}
++ {tedge+76*tclk+tq-0.25n} {vdd} {tedge+76*tclk+tq+0.25n} 0
++ {tedge+79*tclk+tq-0.25n} 0 {tedge+79*tclk+tq+0.25n} {vdd}
++ {tedge+80*tclk+tq-0.25n} {vdd} {tedge+80*tclk+tq+0.25n} 0
++ {tedge+83*tclk+tq-0.25n} 0 {tedge+83*tclk+tq+0.25n} {vdd}
++ {tedge+87*tclk+tq-0.25n} {vdd} {tedge+87*tclk+tq+0.25n} 0
++ {tedge+93*tclk+tq-0.25n} 0 {tedge+93*tclk+tq+0.25n} {vdd}
++ {tedge+96*tclk+tq-0.25n} {vdd} {tedge+96*tclk+tq+0.25n} 0
++ {tedge+98*tclk+tq-0.25n} 0 {tedge+98*tclk+tq+0.25n} {vdd}
++ {tedge+101*tclk+tq-0.25n} {vdd} {tedge+101*tclk+tq+0.25n} 0
++ {tedge+103*tclk+tq-0.25n} 0 {tedge+103*tclk+tq+0.25n} {vdd}
++ {tedge+115*tclk+tq-0.25n} {vdd} {tedge+115*tclk+tq+0.25n} 0
++ {tedge+117*tclk+tq-0.25n} 0 {tedge+117*tclk+tq+0.25n} {vdd}
++ {tedge+121*tclk+tq-0.25n} {vdd} {tedge+121*tclk+tq+0.25n} 0
++ {tedge+123*tclk+tq-0.25n} 0 {tedge+123*tclk+tq+0.25n} {vdd}
++ {tedge+127*tclk+tq-0.25n} {vdd} {tedge+127*tclk+tq+0.25n} 0
++ {tedge+129*tclk+tq-0.25n} 0 {tedge+129*tclk+tq+0.25n} {vdd}
++ {tedge+145*tclk+tq-0.25n} {vdd} {tedge+145*tclk+tq+0.25n} 0
++ {tedge+147*tclk+tq-0.25n} 0 {tedge+147*tclk+tq+0.25n} {vdd}
++ {tedge+152*tclk+tq-0.25n} {vdd} {tedge+152*tclk+tq+0.25n} 0
++ {tedge+154*tclk+tq-0.25n} 0 {tedge+154*tclk+tq+0.25n} {vdd}
++ {tedge+159*tclk+tq-0.25n} {vdd} {tedge+159*tclk+tq+0.25n} 0
++ {tedge+161*tclk+tq-0.25n} 0 {tedge+161*tclk+tq+0.25n} {vdd}
++ {tedge+181*tclk+tq-0.25n} {vdd} {tedge+181*tclk+tq+0.25n} 0)
 
 ven_gnd0 gnd0_source 0 pwl(
 + 0 0
@@ -133,7 +379,37 @@ ven_gnd0 gnd0_source 0 pwl(
 + {tedge+13*tclk+tq-0.25n} 0 {tedge+13*tclk+tq+0.25n} {vdd}
 + {tedge+17*tclk+tq-0.25n} {vdd} {tedge+17*tclk+tq+0.25n} 0
 + {tedge+23*tclk+tq-0.25n} 0 {tedge+23*tclk+tq+0.25n} {vdd}
-+ {tedge+39*tclk+tq-0.25n} {vdd} {tedge+39*tclk+tq+0.25n} 0)
++ {tedge+39*tclk+tq-0.25n} {vdd} {tedge+39*tclk+tq+0.25n} 0
++ {tedge+57*tclk+tq-0.25n} 0 {tedge+57*tclk+tq+0.25n} {vdd}
++ {tedge+59*tclk+tq-0.25n} {vdd} {tedge+59*tclk+tq+0.25n} 0
++ {tedge+61*tclk+tq-0.25n} 0 {tedge+61*tclk+tq+0.25n} {vdd}
++ {tedge+63*tclk+tq-0.25n} {vdd} {tedge+63*tclk+tq+0.25n} 0
++ {tedge+65*tclk+tq-0.25n} 0 {tedge+65*tclk+tq+0.25n} {vdd}
++ {tedge+73*tclk+tq-0.25n} {vdd} {tedge+73*tclk+tq+0.25n} 0
++ {tedge+75*tclk+tq-0.25n} 0 {tedge+75*tclk+tq+0.25n} {vdd}
++ {tedge+77*tclk+tq-0.25n} {vdd} {tedge+77*tclk+tq+0.25n} 0
++ {tedge+79*tclk+tq-0.25n} 0 {tedge+79*tclk+tq+0.25n} {vdd}
++ {tedge+81*tclk+tq-0.25n} {vdd} {tedge+81*tclk+tq+0.25n} 0
++ {tedge+83*tclk+tq-0.25n} 0 {tedge+83*tclk+tq+0.25n} {vdd}
++ {tedge+91*tclk+tq-0.25n} {vdd} {tedge+91*tclk+tq+0.25n} 0
++ {tedge+93*tclk+tq-0.25n} 0 {tedge+93*tclk+tq+0.25n} {vdd}
++ {tedge+96*tclk+tq-0.25n} {vdd} {tedge+96*tclk+tq+0.25n} 0
++ {tedge+98*tclk+tq-0.25n} 0 {tedge+98*tclk+tq+0.25n} {vdd}
++ {tedge+101*tclk+tq-0.25n} {vdd} {tedge+101*tclk+tq+0.25n} 0
++ {tedge+103*tclk+tq-0.25n} 0 {tedge+103*tclk+tq+0.25n} {vdd}
++ {tedge+115*tclk+tq-0.25n} {vdd} {tedge+115*tclk+tq+0.25n} 0
++ {tedge+117*tclk+tq-0.25n} 0 {tedge+117*tclk+tq+0.25n} {vdd}
++ {tedge+121*tclk+tq-0.25n} {vdd} {tedge+121*tclk+tq+0.25n} 0
++ {tedge+123*tclk+tq-0.25n} 0 {tedge+123*tclk+tq+0.25n} {vdd}
++ {tedge+127*tclk+tq-0.25n} {vdd} {tedge+127*tclk+tq+0.25n} 0
++ {tedge+129*tclk+tq-0.25n} 0 {tedge+129*tclk+tq+0.25n} {vdd}
++ {tedge+145*tclk+tq-0.25n} {vdd} {tedge+145*tclk+tq+0.25n} 0
++ {tedge+147*tclk+tq-0.25n} 0 {tedge+147*tclk+tq+0.25n} {vdd}
++ {tedge+151*tclk+tq-0.25n} {vdd} {tedge+151*tclk+tq+0.25n} 0
++ {tedge+154*tclk+tq-0.25n} 0 {tedge+154*tclk+tq+0.25n} {vdd}
++ {tedge+158*tclk+tq-0.25n} {vdd} {tedge+158*tclk+tq+0.25n} 0
++ {tedge+161*tclk+tq-0.25n} 0 {tedge+161*tclk+tq+0.25n} {vdd}
++ {tedge+177*tclk+tq-0.25n} {vdd} {tedge+177*tclk+tq+0.25n} 0)
 
 ven_gnd1 gnd1_source 0 pwl(
 + 0 0
@@ -142,7 +418,37 @@ ven_gnd1 gnd1_source 0 pwl(
 + {tedge+13*tclk+tq-0.25n} 0 {tedge+13*tclk+tq+0.25n} {vdd}
 + {tedge+16*tclk+tq-0.25n} {vdd} {tedge+16*tclk+tq+0.25n} 0
 + {tedge+23*tclk+tq-0.25n} 0 {tedge+23*tclk+tq+0.25n} {vdd}
-+ {tedge+35*tclk+tq-0.25n} {vdd} {tedge+35*tclk+tq+0.25n} 0)
++ {tedge+35*tclk+tq-0.25n} {vdd} {tedge+35*tclk+tq+0.25n} 0
++ {tedge+57*tclk+tq-0.25n} 0 {tedge+57*tclk+tq+0.25n} {vdd}
++ {tedge+59*tclk+tq-0.25n} {vdd} {tedge+59*tclk+tq+0.25n} 0
++ {tedge+61*tclk+tq-0.25n} 0 {tedge+61*tclk+tq+0.25n} {vdd}
++ {tedge+63*tclk+tq-0.25n} {vdd} {tedge+63*tclk+tq+0.25n} 0
++ {tedge+65*tclk+tq-0.25n} 0 {tedge+65*tclk+tq+0.25n} {vdd}
++ {tedge+73*tclk+tq-0.25n} {vdd} {tedge+73*tclk+tq+0.25n} 0
++ {tedge+75*tclk+tq-0.25n} 0 {tedge+75*tclk+tq+0.25n} {vdd}
++ {tedge+77*tclk+tq-0.25n} {vdd} {tedge+77*tclk+tq+0.25n} 0
++ {tedge+79*tclk+tq-0.25n} 0 {tedge+79*tclk+tq+0.25n} {vdd}
++ {tedge+81*tclk+tq-0.25n} {vdd} {tedge+81*tclk+tq+0.25n} 0
++ {tedge+83*tclk+tq-0.25n} 0 {tedge+83*tclk+tq+0.25n} {vdd}
++ {tedge+91*tclk+tq-0.25n} {vdd} {tedge+91*tclk+tq+0.25n} 0
++ {tedge+93*tclk+tq-0.25n} 0 {tedge+93*tclk+tq+0.25n} {vdd}
++ {tedge+96*tclk+tq-0.25n} {vdd} {tedge+96*tclk+tq+0.25n} 0
++ {tedge+98*tclk+tq-0.25n} 0 {tedge+98*tclk+tq+0.25n} {vdd}
++ {tedge+101*tclk+tq-0.25n} {vdd} {tedge+101*tclk+tq+0.25n} 0
++ {tedge+103*tclk+tq-0.25n} 0 {tedge+103*tclk+tq+0.25n} {vdd}
++ {tedge+115*tclk+tq-0.25n} {vdd} {tedge+115*tclk+tq+0.25n} 0
++ {tedge+117*tclk+tq-0.25n} 0 {tedge+117*tclk+tq+0.25n} {vdd}
++ {tedge+120*tclk+tq-0.25n} {vdd} {tedge+120*tclk+tq+0.25n} 0
++ {tedge+123*tclk+tq-0.25n} 0 {tedge+123*tclk+tq+0.25n} {vdd}
++ {tedge+126*tclk+tq-0.25n} {vdd} {tedge+126*tclk+tq+0.25n} 0
++ {tedge+129*tclk+tq-0.25n} 0 {tedge+129*tclk+tq+0.25n} {vdd}
++ {tedge+141*tclk+tq-0.25n} {vdd} {tedge+141*tclk+tq+0.25n} 0
++ {tedge+147*tclk+tq-0.25n} 0 {tedge+147*tclk+tq+0.25n} {vdd}
++ {tedge+150*tclk+tq-0.25n} {vdd} {tedge+150*tclk+tq+0.25n} 0
++ {tedge+154*tclk+tq-0.25n} 0 {tedge+154*tclk+tq+0.25n} {vdd}
++ {tedge+157*tclk+tq-0.25n} {vdd} {tedge+157*tclk+tq+0.25n} 0
++ {tedge+161*tclk+tq-0.25n} 0 {tedge+161*tclk+tq+0.25n} {vdd}
++ {tedge+173*tclk+tq-0.25n} {vdd} {tedge+173*tclk+tq+0.25n} 0)
 
 ven_gnd2 gnd2_source 0 pwl(
 + 0 0
@@ -151,7 +457,37 @@ ven_gnd2 gnd2_source 0 pwl(
 + {tedge+13*tclk+tq-0.25n} 0 {tedge+13*tclk+tq+0.25n} {vdd}
 + {tedge+15*tclk+tq-0.25n} {vdd} {tedge+15*tclk+tq+0.25n} 0
 + {tedge+23*tclk+tq-0.25n} 0 {tedge+23*tclk+tq+0.25n} {vdd}
-+ {tedge+31*tclk+tq-0.25n} {vdd} {tedge+31*tclk+tq+0.25n} 0)
++ {tedge+31*tclk+tq-0.25n} {vdd} {tedge+31*tclk+tq+0.25n} 0
++ {tedge+57*tclk+tq-0.25n} 0 {tedge+57*tclk+tq+0.25n} {vdd}
++ {tedge+59*tclk+tq-0.25n} {vdd} {tedge+59*tclk+tq+0.25n} 0
++ {tedge+61*tclk+tq-0.25n} 0 {tedge+61*tclk+tq+0.25n} {vdd}
++ {tedge+63*tclk+tq-0.25n} {vdd} {tedge+63*tclk+tq+0.25n} 0
++ {tedge+65*tclk+tq-0.25n} 0 {tedge+65*tclk+tq+0.25n} {vdd}
++ {tedge+73*tclk+tq-0.25n} {vdd} {tedge+73*tclk+tq+0.25n} 0
++ {tedge+75*tclk+tq-0.25n} 0 {tedge+75*tclk+tq+0.25n} {vdd}
++ {tedge+77*tclk+tq-0.25n} {vdd} {tedge+77*tclk+tq+0.25n} 0
++ {tedge+79*tclk+tq-0.25n} 0 {tedge+79*tclk+tq+0.25n} {vdd}
++ {tedge+81*tclk+tq-0.25n} {vdd} {tedge+81*tclk+tq+0.25n} 0
++ {tedge+83*tclk+tq-0.25n} 0 {tedge+83*tclk+tq+0.25n} {vdd}
++ {tedge+91*tclk+tq-0.25n} {vdd} {tedge+91*tclk+tq+0.25n} 0
++ {tedge+93*tclk+tq-0.25n} 0 {tedge+93*tclk+tq+0.25n} {vdd}
++ {tedge+95*tclk+tq-0.25n} {vdd} {tedge+95*tclk+tq+0.25n} 0
++ {tedge+98*tclk+tq-0.25n} 0 {tedge+98*tclk+tq+0.25n} {vdd}
++ {tedge+100*tclk+tq-0.25n} {vdd} {tedge+100*tclk+tq+0.25n} 0
++ {tedge+103*tclk+tq-0.25n} 0 {tedge+103*tclk+tq+0.25n} {vdd}
++ {tedge+111*tclk+tq-0.25n} {vdd} {tedge+111*tclk+tq+0.25n} 0
++ {tedge+117*tclk+tq-0.25n} 0 {tedge+117*tclk+tq+0.25n} {vdd}
++ {tedge+119*tclk+tq-0.25n} {vdd} {tedge+119*tclk+tq+0.25n} 0
++ {tedge+123*tclk+tq-0.25n} 0 {tedge+123*tclk+tq+0.25n} {vdd}
++ {tedge+125*tclk+tq-0.25n} {vdd} {tedge+125*tclk+tq+0.25n} 0
++ {tedge+129*tclk+tq-0.25n} 0 {tedge+129*tclk+tq+0.25n} {vdd}
++ {tedge+137*tclk+tq-0.25n} {vdd} {tedge+137*tclk+tq+0.25n} 0
++ {tedge+147*tclk+tq-0.25n} 0 {tedge+147*tclk+tq+0.25n} {vdd}
++ {tedge+149*tclk+tq-0.25n} {vdd} {tedge+149*tclk+tq+0.25n} 0
++ {tedge+154*tclk+tq-0.25n} 0 {tedge+154*tclk+tq+0.25n} {vdd}
++ {tedge+156*tclk+tq-0.25n} {vdd} {tedge+156*tclk+tq+0.25n} 0
++ {tedge+161*tclk+tq-0.25n} 0 {tedge+161*tclk+tq+0.25n} {vdd}
++ {tedge+169*tclk+tq-0.25n} {vdd} {tedge+169*tclk+tq+0.25n} 0)
 
 ven_gnd3 gnd3_source 0 pwl(
 + 0 0
@@ -160,7 +496,37 @@ ven_gnd3 gnd3_source 0 pwl(
 + {tedge+13*tclk+tq-0.25n} 0 {tedge+13*tclk+tq+0.25n} {vdd}
 + {tedge+14*tclk+tq-0.25n} {vdd} {tedge+14*tclk+tq+0.25n} 0
 + {tedge+23*tclk+tq-0.25n} 0 {tedge+23*tclk+tq+0.25n} {vdd}
-+ {tedge+27*tclk+tq-0.25n} {vdd} {tedge+27*tclk+tq+0.25n} 0)
++ {tedge+27*tclk+tq-0.25n} {vdd} {tedge+27*tclk+tq+0.25n} 0
++ {tedge+57*tclk+tq-0.25n} 0 {tedge+57*tclk+tq+0.25n} {vdd}
++ {tedge+58*tclk+tq-0.25n} {vdd} {tedge+58*tclk+tq+0.25n} 0
++ {tedge+61*tclk+tq-0.25n} 0 {tedge+61*tclk+tq+0.25n} {vdd}
++ {tedge+62*tclk+tq-0.25n} {vdd} {tedge+62*tclk+tq+0.25n} 0
++ {tedge+65*tclk+tq-0.25n} 0 {tedge+65*tclk+tq+0.25n} {vdd}
++ {tedge+69*tclk+tq-0.25n} {vdd} {tedge+69*tclk+tq+0.25n} 0
++ {tedge+75*tclk+tq-0.25n} 0 {tedge+75*tclk+tq+0.25n} {vdd}
++ {tedge+76*tclk+tq-0.25n} {vdd} {tedge+76*tclk+tq+0.25n} 0
++ {tedge+79*tclk+tq-0.25n} 0 {tedge+79*tclk+tq+0.25n} {vdd}
++ {tedge+80*tclk+tq-0.25n} {vdd} {tedge+80*tclk+tq+0.25n} 0
++ {tedge+83*tclk+tq-0.25n} 0 {tedge+83*tclk+tq+0.25n} {vdd}
++ {tedge+87*tclk+tq-0.25n} {vdd} {tedge+87*tclk+tq+0.25n} 0
++ {tedge+93*tclk+tq-0.25n} 0 {tedge+93*tclk+tq+0.25n} {vdd}
++ {tedge+94*tclk+tq-0.25n} {vdd} {tedge+94*tclk+tq+0.25n} 0
++ {tedge+98*tclk+tq-0.25n} 0 {tedge+98*tclk+tq+0.25n} {vdd}
++ {tedge+99*tclk+tq-0.25n} {vdd} {tedge+99*tclk+tq+0.25n} 0
++ {tedge+103*tclk+tq-0.25n} 0 {tedge+103*tclk+tq+0.25n} {vdd}
++ {tedge+107*tclk+tq-0.25n} {vdd} {tedge+107*tclk+tq+0.25n} 0
++ {tedge+117*tclk+tq-0.25n} 0 {tedge+117*tclk+tq+0.25n} {vdd}
++ {tedge+118*tclk+tq-0.25n} {vdd} {tedge+118*tclk+tq+0.25n} 0
++ {tedge+123*tclk+tq-0.25n} 0 {tedge+123*tclk+tq+0.25n} {vdd}
++ {tedge+124*tclk+tq-0.25n} {vdd} {tedge+124*tclk+tq+0.25n} 0
++ {tedge+129*tclk+tq-0.25n} 0 {tedge+129*tclk+tq+0.25n} {vdd}
++ {tedge+133*tclk+tq-0.25n} {vdd} {tedge+133*tclk+tq+0.25n} 0
++ {tedge+147*tclk+tq-0.25n} 0 {tedge+147*tclk+tq+0.25n} {vdd}
++ {tedge+148*tclk+tq-0.25n} {vdd} {tedge+148*tclk+tq+0.25n} 0
++ {tedge+154*tclk+tq-0.25n} 0 {tedge+154*tclk+tq+0.25n} {vdd}
++ {tedge+155*tclk+tq-0.25n} {vdd} {tedge+155*tclk+tq+0.25n} 0
++ {tedge+161*tclk+tq-0.25n} 0 {tedge+161*tclk+tq+0.25n} {vdd}
++ {tedge+165*tclk+tq-0.25n} {vdd} {tedge+165*tclk+tq+0.25n} 0)
 
 ven_gnd4 gnd4_source 0 pwl(
 + 0 0
@@ -169,7 +535,13 @@ ven_gnd4 gnd4_source 0 pwl(
 + {tedge+14*tclk+tq-0.25n} 0 {tedge+14*tclk+tq+0.25n} {vdd}
 + {tedge+21*tclk+tq-0.25n} {vdd} {tedge+21*tclk+tq+0.25n} 0
 + {tedge+27*tclk+tq-0.25n} 0 {tedge+27*tclk+tq+0.25n} {vdd}
-+ {tedge+55*tclk+tq-0.25n} {vdd} {tedge+55*tclk+tq+0.25n} 0)
++ {tedge+55*tclk+tq-0.25n} {vdd} {tedge+55*tclk+tq+0.25n} 0
++ {tedge+76*tclk+tq-0.25n} 0 {tedge+76*tclk+tq+0.25n} {vdd}
++ {tedge+77*tclk+tq-0.25n} {vdd} {tedge+77*tclk+tq+0.25n} 0
++ {tedge+80*tclk+tq-0.25n} 0 {tedge+80*tclk+tq+0.25n} {vdd}
++ {tedge+81*tclk+tq-0.25n} {vdd} {tedge+81*tclk+tq+0.25n} 0
++ {tedge+87*tclk+tq-0.25n} 0 {tedge+87*tclk+tq+0.25n} {vdd}
++ {tedge+91*tclk+tq-0.25n} {vdd} {tedge+91*tclk+tq+0.25n} 0)
 
 ven_tap0 tap0_source 0 pwl(
 + 0 {vdd}
@@ -226,7 +598,7 @@ xbuf_tap6 tap6_source 0 0 vdd vdd tap_en6 sky130_fd_sc_hd__buf_2
 xbuf_tap4 tap4_source 0 0 vdd vdd tap_en4 sky130_fd_sc_hd__buf_2
 xbuf_tap0 tap0_source 0 0 vdd vdd tap_en0 sky130_fd_sc_hd__buf_2
 
-* taps that code 127 never selects
+* taps that no path selects
 xbuf_tap_off 0 0 0 vdd vdd tap_off sky130_fd_sc_hd__buf_2
 
 * DAC, sub-DAC, comparator with its strobe gate, bias and flip-flop
@@ -246,61 +618,78 @@ cw_strobe strobe 0 3f
 cw_sub sub 0 3f
 
 .save v(top) v(top_replica) v(vref) v(clk)
-.tran 0.1n {tedge+56*tclk}
+.tran 0.1n {tedge+182*tclk}
 
-* residues at each strobe, the falling clk edge of cycle k being fall=k+1
-* Trial j strobes in cycle 13+j in the measured pass and in cycle 26+4j, the last of its hold, in the held one.
-.meas tran top_fast_b7 find v(top) when v(clk)=half fall=14
-.meas tran replica_fast_b7 find v(top_replica) when v(clk)=half fall=14
-.meas tran top_held_b7 find v(top) when v(clk)=half fall=27
-.meas tran replica_held_b7 find v(top_replica) when v(clk)=half fall=27
-.meas tran top_fast_b6 find v(top) when v(clk)=half fall=15
-.meas tran replica_fast_b6 find v(top_replica) when v(clk)=half fall=15
-.meas tran top_held_b6 find v(top) when v(clk)=half fall=31
-.meas tran replica_held_b6 find v(top_replica) when v(clk)=half fall=31
-.meas tran top_fast_b5 find v(top) when v(clk)=half fall=16
-.meas tran replica_fast_b5 find v(top_replica) when v(clk)=half fall=16
-.meas tran top_held_b5 find v(top) when v(clk)=half fall=35
-.meas tran replica_held_b5 find v(top_replica) when v(clk)=half fall=35
-.meas tran top_fast_b4 find v(top) when v(clk)=half fall=17
-.meas tran replica_fast_b4 find v(top_replica) when v(clk)=half fall=17
-.meas tran top_held_b4 find v(top) when v(clk)=half fall=39
-.meas tran replica_held_b4 find v(top_replica) when v(clk)=half fall=39
-.meas tran top_fast_b3 find v(top) when v(clk)=half fall=18
-.meas tran replica_fast_b3 find v(top_replica) when v(clk)=half fall=18
-.meas tran top_held_b3 find v(top) when v(clk)=half fall=43
-.meas tran replica_held_b3 find v(top_replica) when v(clk)=half fall=43
-.meas tran top_fast_b2 find v(top) when v(clk)=half fall=19
-.meas tran replica_fast_b2 find v(top_replica) when v(clk)=half fall=19
-.meas tran top_held_b2 find v(top) when v(clk)=half fall=47
-.meas tran replica_held_b2 find v(top_replica) when v(clk)=half fall=47
-.meas tran top_fast_b1 find v(top) when v(clk)=half fall=20
-.meas tran replica_fast_b1 find v(top_replica) when v(clk)=half fall=20
-.meas tran top_held_b1 find v(top) when v(clk)=half fall=51
-.meas tran replica_held_b1 find v(top_replica) when v(clk)=half fall=51
-.meas tran top_fast_b0 find v(top) when v(clk)=half fall=21
-.meas tran replica_fast_b0 find v(top_replica) when v(clk)=half fall=21
-.meas tran top_held_b0 find v(top) when v(clk)=half fall=55
-.meas tran replica_held_b0 find v(top_replica) when v(clk)=half fall=55
+* residues at the strobes that judge each trial
+* A trial is judged only on a path that brings its residue within a few LSB. At a large residue the
+* comparator's input charge moves the top plate by a few tenths of an LSB, which is no settling
+* error and decides nothing. Each strobe is a falling clk edge, fall=k+1 in cycle k.
+* trial  input, LSB  residue, LSB  fast     held
+* B7     127.5       +0.5          fall=14   fall=27
+* B6     64.5        -0.5          fall=81   fall=91
+* B6     191.5       +0.5          fall=63   fall=73
+* B5     223.5       +0.5          fall=101  fall=115
+* B4     239.5       +0.5          fall=127  fall=145
+* B3     247.5       +0.5          fall=159  fall=181
+* B2     127.5       -3.5          fall=19   fall=47
+* B1     127.5       -1.5          fall=20   fall=51
+* B0     127.5       -0.5          fall=21   fall=55
+
+.meas tran top_fast_b7_127 find v(top) when v(clk)=half fall=14
+.meas tran replica_fast_b7_127 find v(top_replica) when v(clk)=half fall=14
+.meas tran top_held_b7_127 find v(top) when v(clk)=half fall=27
+.meas tran replica_held_b7_127 find v(top_replica) when v(clk)=half fall=27
+.meas tran top_fast_b6_64 find v(top) when v(clk)=half fall=81
+.meas tran replica_fast_b6_64 find v(top_replica) when v(clk)=half fall=81
+.meas tran top_held_b6_64 find v(top) when v(clk)=half fall=91
+.meas tran replica_held_b6_64 find v(top_replica) when v(clk)=half fall=91
+.meas tran top_fast_b6_191 find v(top) when v(clk)=half fall=63
+.meas tran replica_fast_b6_191 find v(top_replica) when v(clk)=half fall=63
+.meas tran top_held_b6_191 find v(top) when v(clk)=half fall=73
+.meas tran replica_held_b6_191 find v(top_replica) when v(clk)=half fall=73
+.meas tran top_fast_b5_223 find v(top) when v(clk)=half fall=101
+.meas tran replica_fast_b5_223 find v(top_replica) when v(clk)=half fall=101
+.meas tran top_held_b5_223 find v(top) when v(clk)=half fall=115
+.meas tran replica_held_b5_223 find v(top_replica) when v(clk)=half fall=115
+.meas tran top_fast_b4_239 find v(top) when v(clk)=half fall=127
+.meas tran replica_fast_b4_239 find v(top_replica) when v(clk)=half fall=127
+.meas tran top_held_b4_239 find v(top) when v(clk)=half fall=145
+.meas tran replica_held_b4_239 find v(top_replica) when v(clk)=half fall=145
+.meas tran top_fast_b3_247 find v(top) when v(clk)=half fall=159
+.meas tran replica_fast_b3_247 find v(top_replica) when v(clk)=half fall=159
+.meas tran top_held_b3_247 find v(top) when v(clk)=half fall=181
+.meas tran replica_held_b3_247 find v(top_replica) when v(clk)=half fall=181
+.meas tran top_fast_b2_127 find v(top) when v(clk)=half fall=19
+.meas tran replica_fast_b2_127 find v(top_replica) when v(clk)=half fall=19
+.meas tran top_held_b2_127 find v(top) when v(clk)=half fall=47
+.meas tran replica_held_b2_127 find v(top_replica) when v(clk)=half fall=47
+.meas tran top_fast_b1_127 find v(top) when v(clk)=half fall=20
+.meas tran replica_fast_b1_127 find v(top_replica) when v(clk)=half fall=20
+.meas tran top_held_b1_127 find v(top) when v(clk)=half fall=51
+.meas tran replica_held_b1_127 find v(top_replica) when v(clk)=half fall=51
+.meas tran top_fast_b0_127 find v(top) when v(clk)=half fall=21
+.meas tran replica_fast_b0_127 find v(top_replica) when v(clk)=half fall=21
+.meas tran top_held_b0_127 find v(top) when v(clk)=half fall=55
+.meas tran replica_held_b0_127 find v(top_replica) when v(clk)=half fall=55
+.meas tran top_held_b6_127 find v(top) when v(clk)=half fall=31
+.meas tran replica_held_b6_127 find v(top_replica) when v(clk)=half fall=31
+
+* attenuation from the settled B7 and B6 residues of code 127, a step of vref 8/32
 .meas tran vref_pin find v(vref) when v(clk)=half fall=27
+.meas tran attenuation param='((top_held_b7_127-replica_held_b7_127)-(top_held_b6_127-replica_held_b6_127))/(vref_pin*8/32)'
 
-* attenuation from the settled B7 and B6 residues, a step of vref 8/32
-.meas tran attenuation param='((top_held_b7-replica_held_b7)-(top_held_b6-replica_held_b6))/(vref_pin*8/32)'
+* strobe error of each judged trial referred to the input
+.meas tran error_b7_127_lsb param='abs((top_fast_b7_127-replica_fast_b7_127)-(top_held_b7_127-replica_held_b7_127))/attenuation/lsb'
+.meas tran error_b6_64_lsb param='abs((top_fast_b6_64-replica_fast_b6_64)-(top_held_b6_64-replica_held_b6_64))/attenuation/lsb'
+.meas tran error_b6_191_lsb param='abs((top_fast_b6_191-replica_fast_b6_191)-(top_held_b6_191-replica_held_b6_191))/attenuation/lsb'
+.meas tran error_b5_223_lsb param='abs((top_fast_b5_223-replica_fast_b5_223)-(top_held_b5_223-replica_held_b5_223))/attenuation/lsb'
+.meas tran error_b4_239_lsb param='abs((top_fast_b4_239-replica_fast_b4_239)-(top_held_b4_239-replica_held_b4_239))/attenuation/lsb'
+.meas tran error_b3_247_lsb param='abs((top_fast_b3_247-replica_fast_b3_247)-(top_held_b3_247-replica_held_b3_247))/attenuation/lsb'
+.meas tran error_b2_127_lsb param='abs((top_fast_b2_127-replica_fast_b2_127)-(top_held_b2_127-replica_held_b2_127))/attenuation/lsb'
+.meas tran error_b1_127_lsb param='abs((top_fast_b1_127-replica_fast_b1_127)-(top_held_b1_127-replica_held_b1_127))/attenuation/lsb'
+.meas tran error_b0_127_lsb param='abs((top_fast_b0_127-replica_fast_b0_127)-(top_held_b0_127-replica_held_b0_127))/attenuation/lsb'
 
-* strobe error of each trial referred to the input
-.meas tran error_b7_lsb param='abs((top_fast_b7-replica_fast_b7)-(top_held_b7-replica_held_b7))/attenuation/lsb'
-.meas tran error_b6_lsb param='abs((top_fast_b6-replica_fast_b6)-(top_held_b6-replica_held_b6))/attenuation/lsb'
-.meas tran error_b5_lsb param='abs((top_fast_b5-replica_fast_b5)-(top_held_b5-replica_held_b5))/attenuation/lsb'
-.meas tran error_b4_lsb param='abs((top_fast_b4-replica_fast_b4)-(top_held_b4-replica_held_b4))/attenuation/lsb'
-.meas tran error_b3_lsb param='abs((top_fast_b3-replica_fast_b3)-(top_held_b3-replica_held_b3))/attenuation/lsb'
-.meas tran error_b2_lsb param='abs((top_fast_b2-replica_fast_b2)-(top_held_b2-replica_held_b2))/attenuation/lsb'
-.meas tran error_b1_lsb param='abs((top_fast_b1-replica_fast_b1)-(top_held_b1-replica_held_b1))/attenuation/lsb'
-.meas tran error_b0_lsb param='abs((top_fast_b0-replica_fast_b0)-(top_held_b0-replica_held_b0))/attenuation/lsb'
-
-* largest over the trials that end within 4 LSB of the input
-* B6 to B3 leave 63.5 to 7.5 LSB of residue, where the comparator's input charge moves the top plate
-* by a few tenths of an LSB. That shift is no settling error and decides nothing, so those trials are
-* printed and not judged.
-.meas tran settling_error_lsb param='max(max(error_b7_lsb, error_b2_lsb), max(error_b1_lsb, error_b0_lsb))'
+* largest over the judged trials
+.meas tran settling_error_lsb param='max(max(max(max(max(max(max(max(error_b7_127_lsb, error_b6_64_lsb), error_b6_191_lsb), error_b5_223_lsb), error_b4_239_lsb), error_b3_247_lsb), error_b2_127_lsb), error_b1_127_lsb), error_b0_127_lsb)'
 
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Enable sources of the sampling and dac_settling benches"""
+"""Stimulus of the sampling and dac_settling benches"""
 
 import sys
 
@@ -53,45 +53,119 @@ def sampling():
     return "v", signals, {"top_en": [(moment, 0) for moment in releases]}
 
 
-def settling():
-    """Code 127 three times: history, one cycle a trial, and four cycles a trial.
+PATHS = [(127.5, 8, (7, 2, 1, 0)), (191.5, 2, (6,)), (64.5, 2, (6,)), (223.5, 3, (5,)), (239.5, 4, (4,)), (247.5, 5, (3,))]
 
-    quiet keeps the comparator's strobe off while sampling and in the first three cycles of each held
-    trial, so every pass strobes once a trial and the floating top_replica carries the same kickback.
+
+def tried_codes(level, count):
+    """Codes of the first count trials of a conversion of a level in LSB."""
+    code = 0
+    tried = []
+    for bit in range(7, 7 - count, -1):
+        trial = code | 1 << bit
+        tried.append(trial)
+        if trial < level:
+            code = trial
+    return tried
+
+
+def settling():
+    """Each path three times: history, one cycle a trial, and four cycles a trial.
+
+    A path stops after its last judged trial. quiet keeps the comparator's strobe off while sampling
+    and in the first three cycles of each held trial, so every pass strobes once a trial and the
+    floating top_replica carries the same kickback.
     """
-    trials = [("10000", 0), ("01000", 0), ("01100", 0), ("01110", 0), ("01111", 0), ("01111", 4), ("01111", 6), ("01111", 7)]
+    taps = sorted({code & 7 for level, count, _ in PATHS for code in tried_codes(level, count)} | {0})
     keys = ["sample", "top_en", "sub_en", "quiet"] + [f"ref{bit}" for bit in range(5)] + [f"gnd{bit}" for bit in range(5)]
-    keys += [f"tap{tap}" for tap in (0, 4, 6, 7)]
+    keys += [f"tap{tap}" for tap in taps]
     signals = {key: [] for key in keys}
     releases = []
+    inputs = []
+    strobes = []
 
-    def cycle(bits=None, tap=0, held=False, **levels):
+    def cycle(code=None, held=False, **levels):
         levels["quiet"] = levels.get("sample", 0) or held
-        if bits is not None:
+        if code is not None:
             for bit in range(5):
-                levels[f"ref{bit}"] = bits[4 - bit] == "1"
-                levels[f"gnd{bit}"] = bits[4 - bit] == "0"
+                levels[f"ref{bit}"] = code >> 3 + bit & 1
+                levels[f"gnd{bit}"] = not code >> 3 + bit & 1
             levels["sub_en"] = 1
-        levels[f"tap{tap}"] = 1
+        levels[f"tap{(code or 0) & 7}"] = 1
         for key in keys:
             signals[key].append(int(bool(levels.get(key, 0))))
 
     cycle(sample=1, top_en=1)
-    for hold in [1, 1, 4]:
-        start = len(signals["sample"])
-        cycle(sample=1, top_en=1)
-        cycle(sample=1, top_en=1)
-        releases.append(f"{start + 1.5}*tclk")
-        for bits, tap in trials:
-            for repeat in range(hold):
-                cycle(bits, tap, held=repeat < hold - 1)
+    for level, count, _ in PATHS:
+        inputs.append((len(signals["sample"]), level))
+        for kind, hold in [("history", 1), ("fast", 1), ("held", 4)]:
+            start = len(signals["sample"])
+            cycle(sample=1, top_en=1)
+            cycle(sample=1, top_en=1)
+            releases.append(f"{start + 1.5}*tclk")
+            for index, code in enumerate(tried_codes(level, count)):
+                for repeat in range(hold):
+                    cycle(code, held=repeat < hold - 1)
+
+                # Number the strobe as its falling clk edge, fall=k+1 in cycle k
+                strobes.append((level, 7 - index, code, kind, len(signals["sample"])))
     cycle(sample=1, top_en=1)
-    return "ven_", signals, {"top_en": [(moment, 0) for moment in releases]}
+    return "ven_", signals, {"top_en": [(moment, 0) for moment in releases]}, inputs, strobes
+
+
+def input_source(inputs):
+    """The input level of each path, stepped as its history pass starts to sample."""
+    lines = ["vin vin_source 0 pwl(", f"+ 0 {{{inputs[0][1]}*vref/256}}"]
+    for (_, before), (start, level) in zip(inputs, inputs[1:]):
+        lines.append(f"+ {{tedge+{start}*tclk+tq-0.25n}} {{{before}*vref/256}} {{tedge+{start}*tclk+tq+0.25n}} {{{level}*vref/256}}")
+    lines[-1] += ")"
+    return "\n".join(lines)
+
+
+def strobe_measures(strobes):
+    """Finds at the judging strobes, the attenuation, each judged trial's error at the input, and the largest."""
+    judged = sorted(((level, bit) for level, _, bits in PATHS for bit in bits), key=lambda key: (-key[1], key[0]))
+    reference = [(127.5, 7), (127.5, 6)]
+    strobe = {(level, bit, kind): (code, fall) for level, bit, code, kind, fall in strobes}
+
+    table = ["* trial  input, LSB  residue, LSB  fast     held"]
+    finds = []
+    for level, bit in judged:
+        code, fast = strobe[level, bit, "fast"]
+        held = strobe[level, bit, "held"][1]
+        assert abs(code - level) < 4, f"B{bit} at {level} LSB leaves {code - level} LSB"
+        table.append(f"* B{bit}     {level:<10}  {code - level:<+12.1f}  fall={fast:<3}  fall={held}")
+    for level, bit in judged + [key for key in reference if key not in judged]:
+        kinds = ["fast", "held"] if (level, bit) in judged else ["held"]
+        for kind in kinds:
+            for node, net in [("top", "top"), ("replica", "top_replica")]:
+                finds.append(f".meas tran {node}_{kind}_b{bit}_{int(level)} find v({net}) when v(clk)=half fall={strobe[level, bit, kind][1]}")
+
+    first, second = (f"(top_held_b{bit}_{int(level)}-replica_held_b{bit}_{int(level)})" for level, bit in reference)
+    step = (strobe[reference[0] + ("held",)][0] - strobe[reference[1] + ("held",)][0]) // 8
+    attenuation = [f".meas tran vref_pin find v(vref) when v(clk)=half fall={strobe[reference[0] + ('held',)][1]}",
+                   f".meas tran attenuation param='({first}-{second})/(vref_pin*{step}/32)'"]
+
+    errors = []
+    for level, bit in judged:
+        name = f"b{bit}_{int(level)}"
+        difference = f"(top_fast_{name}-replica_fast_{name})-(top_held_{name}-replica_held_{name})"
+        errors.append(f".meas tran error_{name}_lsb param='abs({difference})/attenuation/lsb'")
+
+    largest = f"error_b{judged[0][1]}_{int(judged[0][0])}_lsb"
+    for level, bit in judged[1:]:
+        largest = f"max({largest}, error_b{bit}_{int(level)}_lsb)"
+    measures = [table + [""] + finds, attenuation, errors, [f".meas tran settling_error_lsb param='{largest}'"]]
+    return ["\n".join(lines) for lines in measures]
 
 
 def blocks(bench):
-    prefix, signals, edges = {"sampling": sampling, "dac_settling": settling}[bench]()
-    return [pwl(prefix + key, f"{key}_source", levels, edges.get(key, ())) for key, levels in signals.items()]
+    if bench == "sampling":
+        prefix, signals, edges = sampling()
+        return [pwl(prefix + key, f"{key}_source", levels, edges.get(key, ())) for key, levels in signals.items()]
+    prefix, signals, edges, inputs, strobes = settling()
+    sources = [input_source(inputs)]
+    sources += [pwl(prefix + key, f"{key}_source", levels, edges.get(key, ())) for key, levels in signals.items()]
+    return sources + [f".tran 0.1n {{tedge+{len(signals['sample'])}*tclk}}"] + strobe_measures(strobes)
 
 
 if __name__ == "__main__":
