@@ -1,5 +1,8 @@
 * dac_settling: top-plate error at the strobe of each bit trial
 
+* controller cells on comp and the top_en driver, from the synthesised netlist
+.include ../build/sar_logic_loads.spice
+
 .param tclk={1/30e6}
 .param tedge={10n}
 .param tq={0.3n}
@@ -78,44 +81,44 @@ ven_sample sample_source 0 pwl(
 + {tedge+161*tclk+tq-0.25n} {vdd} {tedge+161*tclk+tq+0.25n} 0
 + {tedge+181*tclk+tq-0.25n} 0 {tedge+181*tclk+tq+0.25n} {vdd})
 
-ven_top_en top_en_source 0 pwl(
-+ 0 {vdd}
-+ {tedge+2.5*tclk+tq-0.25n} {vdd} {tedge+2.5*tclk+tq+0.25n} 0
-+ {tedge+11*tclk+tq-0.25n} 0 {tedge+11*tclk+tq+0.25n} {vdd}
-+ {tedge+12.5*tclk+tq-0.25n} {vdd} {tedge+12.5*tclk+tq+0.25n} 0
-+ {tedge+21*tclk+tq-0.25n} 0 {tedge+21*tclk+tq+0.25n} {vdd}
-+ {tedge+22.5*tclk+tq-0.25n} {vdd} {tedge+22.5*tclk+tq+0.25n} 0
-+ {tedge+55*tclk+tq-0.25n} 0 {tedge+55*tclk+tq+0.25n} {vdd}
-+ {tedge+56.5*tclk+tq-0.25n} {vdd} {tedge+56.5*tclk+tq+0.25n} 0
-+ {tedge+59*tclk+tq-0.25n} 0 {tedge+59*tclk+tq+0.25n} {vdd}
-+ {tedge+60.5*tclk+tq-0.25n} {vdd} {tedge+60.5*tclk+tq+0.25n} 0
-+ {tedge+63*tclk+tq-0.25n} 0 {tedge+63*tclk+tq+0.25n} {vdd}
-+ {tedge+64.5*tclk+tq-0.25n} {vdd} {tedge+64.5*tclk+tq+0.25n} 0
-+ {tedge+73*tclk+tq-0.25n} 0 {tedge+73*tclk+tq+0.25n} {vdd}
-+ {tedge+74.5*tclk+tq-0.25n} {vdd} {tedge+74.5*tclk+tq+0.25n} 0
-+ {tedge+77*tclk+tq-0.25n} 0 {tedge+77*tclk+tq+0.25n} {vdd}
-+ {tedge+78.5*tclk+tq-0.25n} {vdd} {tedge+78.5*tclk+tq+0.25n} 0
-+ {tedge+81*tclk+tq-0.25n} 0 {tedge+81*tclk+tq+0.25n} {vdd}
-+ {tedge+82.5*tclk+tq-0.25n} {vdd} {tedge+82.5*tclk+tq+0.25n} 0
-+ {tedge+91*tclk+tq-0.25n} 0 {tedge+91*tclk+tq+0.25n} {vdd}
-+ {tedge+92.5*tclk+tq-0.25n} {vdd} {tedge+92.5*tclk+tq+0.25n} 0
-+ {tedge+96*tclk+tq-0.25n} 0 {tedge+96*tclk+tq+0.25n} {vdd}
-+ {tedge+97.5*tclk+tq-0.25n} {vdd} {tedge+97.5*tclk+tq+0.25n} 0
-+ {tedge+101*tclk+tq-0.25n} 0 {tedge+101*tclk+tq+0.25n} {vdd}
-+ {tedge+102.5*tclk+tq-0.25n} {vdd} {tedge+102.5*tclk+tq+0.25n} 0
-+ {tedge+115*tclk+tq-0.25n} 0 {tedge+115*tclk+tq+0.25n} {vdd}
-+ {tedge+116.5*tclk+tq-0.25n} {vdd} {tedge+116.5*tclk+tq+0.25n} 0
-+ {tedge+121*tclk+tq-0.25n} 0 {tedge+121*tclk+tq+0.25n} {vdd}
-+ {tedge+122.5*tclk+tq-0.25n} {vdd} {tedge+122.5*tclk+tq+0.25n} 0
-+ {tedge+127*tclk+tq-0.25n} 0 {tedge+127*tclk+tq+0.25n} {vdd}
-+ {tedge+128.5*tclk+tq-0.25n} {vdd} {tedge+128.5*tclk+tq+0.25n} 0
-+ {tedge+145*tclk+tq-0.25n} 0 {tedge+145*tclk+tq+0.25n} {vdd}
-+ {tedge+146.5*tclk+tq-0.25n} {vdd} {tedge+146.5*tclk+tq+0.25n} 0
-+ {tedge+152*tclk+tq-0.25n} 0 {tedge+152*tclk+tq+0.25n} {vdd}
-+ {tedge+153.5*tclk+tq-0.25n} {vdd} {tedge+153.5*tclk+tq+0.25n} 0
-+ {tedge+159*tclk+tq-0.25n} 0 {tedge+159*tclk+tq+0.25n} {vdd}
-+ {tedge+160.5*tclk+tq-0.25n} {vdd} {tedge+160.5*tclk+tq+0.25n} 0
-+ {tedge+181*tclk+tq-0.25n} 0 {tedge+181*tclk+tq+0.25n} {vdd})
+ven_released released_source 0 pwl(
++ 0 0
++ {tedge+2.5*tclk+tq-0.25n} 0 {tedge+2.5*tclk+tq+0.25n} {vdd}
++ {tedge+11*tclk+tq-0.25n} {vdd} {tedge+11*tclk+tq+0.25n} 0
++ {tedge+12.5*tclk+tq-0.25n} 0 {tedge+12.5*tclk+tq+0.25n} {vdd}
++ {tedge+21*tclk+tq-0.25n} {vdd} {tedge+21*tclk+tq+0.25n} 0
++ {tedge+22.5*tclk+tq-0.25n} 0 {tedge+22.5*tclk+tq+0.25n} {vdd}
++ {tedge+55*tclk+tq-0.25n} {vdd} {tedge+55*tclk+tq+0.25n} 0
++ {tedge+56.5*tclk+tq-0.25n} 0 {tedge+56.5*tclk+tq+0.25n} {vdd}
++ {tedge+59*tclk+tq-0.25n} {vdd} {tedge+59*tclk+tq+0.25n} 0
++ {tedge+60.5*tclk+tq-0.25n} 0 {tedge+60.5*tclk+tq+0.25n} {vdd}
++ {tedge+63*tclk+tq-0.25n} {vdd} {tedge+63*tclk+tq+0.25n} 0
++ {tedge+64.5*tclk+tq-0.25n} 0 {tedge+64.5*tclk+tq+0.25n} {vdd}
++ {tedge+73*tclk+tq-0.25n} {vdd} {tedge+73*tclk+tq+0.25n} 0
++ {tedge+74.5*tclk+tq-0.25n} 0 {tedge+74.5*tclk+tq+0.25n} {vdd}
++ {tedge+77*tclk+tq-0.25n} {vdd} {tedge+77*tclk+tq+0.25n} 0
++ {tedge+78.5*tclk+tq-0.25n} 0 {tedge+78.5*tclk+tq+0.25n} {vdd}
++ {tedge+81*tclk+tq-0.25n} {vdd} {tedge+81*tclk+tq+0.25n} 0
++ {tedge+82.5*tclk+tq-0.25n} 0 {tedge+82.5*tclk+tq+0.25n} {vdd}
++ {tedge+91*tclk+tq-0.25n} {vdd} {tedge+91*tclk+tq+0.25n} 0
++ {tedge+92.5*tclk+tq-0.25n} 0 {tedge+92.5*tclk+tq+0.25n} {vdd}
++ {tedge+96*tclk+tq-0.25n} {vdd} {tedge+96*tclk+tq+0.25n} 0
++ {tedge+97.5*tclk+tq-0.25n} 0 {tedge+97.5*tclk+tq+0.25n} {vdd}
++ {tedge+101*tclk+tq-0.25n} {vdd} {tedge+101*tclk+tq+0.25n} 0
++ {tedge+102.5*tclk+tq-0.25n} 0 {tedge+102.5*tclk+tq+0.25n} {vdd}
++ {tedge+115*tclk+tq-0.25n} {vdd} {tedge+115*tclk+tq+0.25n} 0
++ {tedge+116.5*tclk+tq-0.25n} 0 {tedge+116.5*tclk+tq+0.25n} {vdd}
++ {tedge+121*tclk+tq-0.25n} {vdd} {tedge+121*tclk+tq+0.25n} 0
++ {tedge+122.5*tclk+tq-0.25n} 0 {tedge+122.5*tclk+tq+0.25n} {vdd}
++ {tedge+127*tclk+tq-0.25n} {vdd} {tedge+127*tclk+tq+0.25n} 0
++ {tedge+128.5*tclk+tq-0.25n} 0 {tedge+128.5*tclk+tq+0.25n} {vdd}
++ {tedge+145*tclk+tq-0.25n} {vdd} {tedge+145*tclk+tq+0.25n} 0
++ {tedge+146.5*tclk+tq-0.25n} 0 {tedge+146.5*tclk+tq+0.25n} {vdd}
++ {tedge+152*tclk+tq-0.25n} {vdd} {tedge+152*tclk+tq+0.25n} 0
++ {tedge+153.5*tclk+tq-0.25n} 0 {tedge+153.5*tclk+tq+0.25n} {vdd}
++ {tedge+159*tclk+tq-0.25n} {vdd} {tedge+159*tclk+tq+0.25n} 0
++ {tedge+160.5*tclk+tq-0.25n} 0 {tedge+160.5*tclk+tq+0.25n} {vdd}
++ {tedge+181*tclk+tq-0.25n} {vdd} {tedge+181*tclk+tq+0.25n} 0)
 
 ven_sub_en sub_en_source 0 pwl(
 + 0 0
@@ -580,7 +583,8 @@ ven_tap7 tap7_source 0 pwl(
 + {tedge+55*tclk+tq-0.25n} {vdd} {tedge+55*tclk+tq+0.25n} 0)
 
 xbuf_sample sample_source 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
-xbuf_top_en top_en_source 0 0 vdd vdd top_en sky130_fd_sc_hd__buf_2
+xbuf_released released_source 0 0 vdd vdd released sky130_fd_sc_hd__buf_2
+xtop_en released sample top_en vdd 0 sar_logic_top_en_driver
 xbuf_sub_en sub_en_source 0 0 vdd vdd sub_en sky130_fd_sc_hd__buf_2
 xbuf_quiet quiet_source 0 0 vdd vdd quiet sky130_fd_sc_hd__buf_2
 xbuf_ref4 ref4_source 0 0 vdd vdd ref_en4 sky130_fd_sc_hd__buf_2
@@ -601,7 +605,7 @@ xbuf_tap0 tap0_source 0 0 vdd vdd tap_en0 sky130_fd_sc_hd__buf_2
 * taps that no path selects
 xbuf_tap_off 0 0 0 vdd vdd tap_off sky130_fd_sc_hd__buf_2
 
-* DAC, sub-DAC, comparator with its strobe gate, bias and flip-flop
+* DAC, sub-DAC, comparator with its strobe gate, bias and the controller's load
 xdut top top_replica vin vref vcm sub sample top_en
 + ref_en4 ref_en3 ref_en2 ref_en1 ref_en0
 + gnd_en4 gnd_en3 gnd_en2 gnd_en1 gnd_en0 sub_en vdd 0 cap_dac
@@ -609,7 +613,7 @@ xrdac vref tap_en7 tap_en6 tap_off tap_en4 tap_off tap_off tap_off tap_en0 sub v
 xbias ibias vbn vdd 0 bias
 xstrobe clk quiet 0 0 vdd vdd strobe sky130_fd_sc_hd__or2_1
 xcmp top top_replica strobe vbn comp vdd 0 comparator
-xreg clk comp vdd 0 0 vdd vdd q sky130_fd_sc_hd__dfrtp_1
+xload comp vdd 0 sar_logic_comp_load
 
 * wire-load estimates between blocks, as in the converter
 cw_top top 0 4f

@@ -119,7 +119,8 @@ def settling():
                 # Number the strobe as its falling clk edge, fall=k+1 in cycle k
                 strobes.append((level, 7 - index, code, kind, len(signals["sample"])))
     cycle(sample=1, top_en=1)
-    return "ven_", signals, {"top_en": [(moment, 0) for moment in releases]}, inputs, strobes
+    signals, edges = released(signals, {"top_en": [(moment, 0) for moment in releases]})
+    return "ven_", signals, edges, inputs, strobes
 
 
 def input_source(inputs):

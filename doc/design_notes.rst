@@ -348,6 +348,37 @@ Parameter file read one character at a time
    character made the parameter reader the slowest part of a model run. Numbers are now read with
    $sscanf, whose trailing string field also rejects leftover text, nan and inf.
 
+Comparator input bent at large residues
+   The first strobe-by-strobe comparison of adc_dc with the model (``signoff sim
+   signoff/adc.toml adc_dc --corner tt`` at commit cec5d29) read the plates 5.24 LSB below the
+   model at the B7 strobe of code 252 (-125 LSB of residue) and 2.6 LSB below it at the B7 strobe
+   of code 3 (+125 LSB), while every strobe within 16 LSB of the input agreed within 0.06 LSB.
+   Once a residue steers the input pair, the pair's gate capacitance and the source node's
+   coupling into top_replica leave their small-signal values, which the charge equation and
+   alpha hold. The block-parameter deck now converts the centres of codes 255 and 0 along their
+   own paths after its two conversions and reads the plates at B7 to B4 (residues of 16 to 128
+   LSB of each sign). The model adds the shift measured there, joined through (0, 0). Straight
+   lines between the points still missed by 0.56 LSB at -99 LSB, so a monotone cubic joins
+   them, and the largest difference fell to 0.137, 0.104 and 0.170 LSB at tt, ss_1v71_m40C and
+   ff_1v89_85C (the transient of cec5d29 against the deck of 9728514 at tt, and ``signoff sim
+   signoff/adc.toml adc_dc --corner ss_1v71_m40C,ff_1v89_85C`` at 9728514). What remains is
+   memory. The same +64 LSB residue reads up to 0.17 LSB apart when it is met fresh at B7 (codes
+   63 and 64) and when it follows +128 LSB at B6 (the deck's bend pass), and the model has no
+   state for it. The strobes within 4 LSB of the input, which decide the code, stayed within
+   0.06 LSB at every corner, so they are held to 0.1 LSB and every strobe to 0.2 LSB.
+
+Cubic bend slow in Icarus
+   Evaluating the cubic at every decision made a 16,640-conversion ramp about 20 % slower. The
+   model now samples the cubic at 1025 points when it reads its parameters and interpolates
+   between them, which costs about 6 % over a model without the bend.
+
+Controller cells in the block-parameter deck
+   With the twelve extracted kit cells that read comp placed in the block-parameter deck, as in
+   the comparator benches, one draw's deck took 34.8 s against 21.4 s (``signoff sim
+   signoff/adc.toml model_linearity --corner tt --samples 0``). The deck now carries their 25.5 fF
+   of input capacitance from the kit's typical Liberty as one capacitor, in place of the 2 fF
+   that stood in for a single flip-flop input.
+
 Build
 -----
 

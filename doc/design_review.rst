@@ -168,9 +168,9 @@ specification's ranges and its CPU time was measured. Each was checked by the ru
      - dac_settling read 0.125 to 0.186 LSB at the 85 C, 1.71 V crossings, all in B6 at about
        50 LSB of residue, where the comparator's input charge moves the top plate.
      - minor
-     - The row is judged on v(top) - v(top_replica) in the trials that end within 4 LSB of the
-       input (B7, B2, B1, B0), and the held reference strobes once a trial like the measured
-       pass.
+     - The row is judged on v(top) - v(top_replica) in trials that end within 4 LSB of the input,
+       and the held reference strobes once a trial like the measured pass. Every trial is judged
+       since DR-22.
      - dac_settling at every corner and crossing.
    * - DR-14
      - A small replica follows inp through the input pair's gate capacitance, 0.22 to 0.26 of
@@ -253,8 +253,12 @@ power-down mode and the column's rails, which come after the changes closed here
    * - DR-22
      - dac_settling judged B7, B2, B1 and B0 on one input, while its rows say every trial.
      - serious (bench)
-     - DAC_SETTLING_FIX
-     - DAC_SETTLING_RUN
+     - Six input paths (centres of codes 127, 191, 64, 223, 239 and 247) bring every trial within
+       4 LSB of its residue, and the inputs at 64.5 and 191.5 LSB put a small B6 residue right
+       after 63.5 LSB of the opposite sign. Each path runs a history pass, a fast pass and a held
+       pass, and the bench names the strobe that judges each trial.
+     - dac_settling at every corner and dac_settling_hot. B6 after +63.5 LSB reads 0.057 LSB at
+       ss_1v71_m40C and 85 C, from the preamp's recovery, and that row stands open.
    * - DR-23
      - model_agreement compared codes at twelve code centres, so a model error below about
        1.5 LSB could not show.
@@ -262,7 +266,9 @@ power-down mode and the column's rails, which come after the changes closed here
      - adc_dc saves v(top) - v(top_replica) 0.25 ns before each of the 96 strobes and the model
        logs its comparator input at the same strobes. The largest difference, referred to the
        input, is the own row strobe_difference.
-     - STROBE_RUN
+     - adc_dc at every corner. The first comparison found the model 5.2 LSB off at large residues,
+       and the model gained a measured bend (design notes). The rows are 0.1 LSB on the strobes
+       within 4 LSB of the input and 0.2 LSB on every strobe.
    * - DR-24
      - Neither worst-picker behind a locked figure was tested for sign.
      - serious
@@ -281,12 +287,16 @@ power-down mode and the column's rails, which come after the changes closed here
      - serious
      - adc_dc runs the transistors and then the model in one command bench, and model_agreement
        reads its figure. The controller is smaller.
-     - CI_RUN
+     - The fresh-clone .ci/run time in the closing note, and the pending item ci_time while it
+       stays above 30 minutes.
    * - DR-27
      - About 55 of the 153 uW at tt went to clocking 37 flip-flops on a free-running clock.
      - minor
-     - CONTROLLER_FIX
-     - CONTROLLER_RUN
+     - The code lives in the switch enables, so the step counter and tap_code are gone, and the tap
+       and data registers take gated clocks from sky130_fd_sc_hd__dlclkp_1. The controller went
+       from 115 cells (37 flip-flops) to 70 cells (30 flip-flops and 2 clock gates).
+     - adc_dc power at tt: 119.8 uW against 153.0 uW (``signoff sim signoff/adc.toml adc_dc
+       --corner tt`` at a2ba61b), logic_bench, logic_reset and logic_flow.
    * - DR-28
      - Calibration with top_en held at 1 never sees the release, so it misses the injection that
        depends on the source.
