@@ -122,3 +122,22 @@ def test_model_adds_the_bend_at_its_points(image, tmp_path):
     assert plain[0, 0] == pytest.approx(delta, rel=1e-6)
     assert shifted[0, 0] - plain[0, 0] == pytest.approx(-0.002, abs=1e-9)
     assert np.all(np.abs(shifted[0, 4:] - plain[0, 4:]) < 1e-9)
+
+
+def test_strobe_log_reads_and_refuses_bad_logs(tmp_path):
+    print("strobe logs: a good one, one cut short and one out of order")
+    trials = list(range(7, -1, -1)) * 3
+    good = tmp_path / "good.strobes"
+    good.write_text("".join(f"{trial} {0.001 * index:.6e}\n" for index, trial in enumerate(trials)))
+    table = model.read_strobes(good, 2)
+    assert table.shape == (2, 8) and table[0, 0] == pytest.approx(0.008) and table[1, 7] == pytest.approx(0.023)
+    short = tmp_path / "short.strobes"
+    short.write_text("".join(good.read_text().splitlines(keepends=True)[:-1]))
+    with pytest.raises(model.ModelError, match="23 strobes"):
+        model.read_strobes(short, 2)
+    swapped = tmp_path / "swapped.strobes"
+    lines = good.read_text().splitlines(keepends=True)
+    lines[9], lines[10] = lines[10], lines[9]
+    swapped.write_text("".join(lines))
+    with pytest.raises(model.ModelError, match="B7 to B0"):
+        model.read_strobes(swapped, 2)

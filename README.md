@@ -207,8 +207,8 @@ command, which is a required tool. The two commands are:
 
 | Command | What it does |
 |---|---|
-| `make typ` | Builds the netlists and the drawn core and runs the whole converter on transistors at the typical corner, converting twelve DC levels. It prints the twelve codes, the largest code error and the power. |
-| `make test` | Runs the pytest suite, then `signoff run` on every configuration in signoff/. |
+| `make typ` | Builds the netlists and the drawn core and runs the whole converter on transistors at the typical corner, converting twelve DC levels, then the same inputs on the model. It prints the twelve codes, the largest code error, the power, and the largest differences between the model and the transistors in codes and at the strobes. |
+| `make test` | Runs the pytest suite, then `signoff run` on every configuration in signoff/. The drawn blocks' configurations run beside the converter's, and their logs are printed after it. |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 every failing item stands on the list of open items in signoff/pending, with its reason.
@@ -226,11 +226,7 @@ Other targets:
 | `make linearity` | model_linearity on 300 draws a corner with a sine of 16,384 samples, about 30 minutes on 8 cores (Linearity above) |
 | `make datasheet` | writes doc/datasheet.md and its plots from the runs of `make signoff` and `make linearity`, running either first where its record in build/stamps/ is missing, and from the block benches at each corner. It installs matplotlib, which only this target uses. |
 
-CI takes longer than its 30-minute aim: run H took 47 min 31 s on 8 cores. One adc_dc run costs
-about 22 min of CPU at tt on the extracted core, model_agreement runs the same transient again at
-each corner, because benches share no results, and signoff starts model_agreement only once the
-300 model draws have been handed out. Their tolerances (`reltol=1e-4 trtol=70` with `chgtol=1e-16`) were
-chosen against a fine reference, and no faster setting passed that comparison (design notes).
+CI_TIME_PARAGRAPH
 
 ## Interface
 
@@ -299,8 +295,14 @@ the kT/C noise of the top plate and of top_replica, and at each falling clock ed
 
     delta = (c16 (b4 vref - vin) + c8 (b3 vref - vin) + c4 (b2 vref - vin) + c2 (b1 vref - vin)
              + c1 (b0 vref - vin) + csub (tap_t - vin)) / ctop
-    diff  = (1 - alpha) delta + n_top - n_replica + error_k + slope_k vin + droop (8 - k) Tclk
+    diff  = (1 - alpha) delta + bend(delta) + n_top - n_replica + error_k + slope_k vin
+            + droop (8 - k) Tclk
     comp  = diff + n_comparator > offset
+
+bend(delta) is the shift of the comparator input once a large residue steers the input pair. It
+is zero at zero residue, measured at eight residues of 16 to 128 LSB of each sign, and joined by
+a monotone cubic. It never changes the sign of diff, so it moves no decision, but without it the
+model's comparator input was 5.2 LSB off the transistors' at the largest residues.
 
 n_top and n_replica have sigmas of sqrt(kT / ctop) and sqrt(kT / creplica) and are drawn once a
 conversion. n_comparator is drawn at each decision from the comparator's noise, an estimate from
@@ -318,6 +320,7 @@ extracted cap_dac and comparator and the rdac and bias schematics of that draw:
 | noise | V rms | .noise of the preamp, output noise from 100 kHz to 10 GHz over the gain at 100 kHz, an estimate that leaves out the latch |
 | error7 to error0, slope7 to slope0 | V, V/V | one transient of two conversions (inputs at the centres of codes 37 and 218), the plates read 0.25 ns before each strobe against the charge equation. Each trial holds the input's own code, so the residue stays near half an LSB and the errors hold the first step's settling and injection, while dac_settling bounds each later trial's settling |
 | droop | V/s | leakage of each floating plate from one operating point with gmin at 1e-15 S |
+| bend_delta0 to bend_delta7, bend0 to bend7 | V | the same transient goes on to convert the centres of codes 255 and 0 along their own paths, and the plates at B7 to B4 of each, read against the linear terms above, give the bend at those residues |
 
 The comparator alone is built in the same ngspice run as a second circuit whose comparator and
 bias draw the same mismatch as those of the first. The deck checks this on the preamp's
@@ -326,7 +329,8 @@ imbalance and fails otherwise.
 | Bench | What the model does | Row |
 |---|---|---|
 | model_linearity | each draw: a ramp from 2 LSB below zero to 2 LSB above full scale with at least 64 conversions a code (more in proportion where the estimated noise exceeds 0.1 LSB), then code density, and a coherent sine of 1021 cycles in 4096 samples | dnl, inl, sndr |
-| model_agreement | the adc_dc stimulus on transistors, then the same twelve inputs on the model with the corner's parameters and its noise off, since the transient has none | model_agreement |
+| adc_dc | after the transient on transistors, the same twelve inputs on the model with the corner's parameters and its noise off, since the transient has none. The model logs diff at each strobe, and adc_dc compares it with v(top) - v(top_replica) 0.25 ns before the same strobe of the transient | model_agreement, strobe_difference, strobe_difference_near |
+| model_linearity without mismatch | the draw of each corner without mismatch, its DNL held so that a slip in the drawn array reaches the model in CI | dnl_nominal |
 | logic_bench | ideal parameters, noise off: every code centre, inputs 0.01 LSB inside the edges of 17 codes, the adc_dc order and inputs out of range, with the switch-state rules checked on both clock phases of every cycle | logic_bench |
 
 DNL and INL are taken from the 255 transition levels, as the end-point INL by transition level of
