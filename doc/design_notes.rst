@@ -203,9 +203,10 @@ CI time with the model benches
    With model_agreement, CI runs six whole-converter transients. ``bash .ci/run`` on a fresh
    clone of 57be042 took 47 min 31 s, and signoff started model_agreement only 17 min in, after
    the 40 offset draws and the 300 model draws had been handed out, because it runs benches in
-   the order of the locked rows. Placing model_agreement first among the benches did not change
-   that. The offset sigma moved to the comparator alone and the front-end bench went to ten
-   steps, which took about 100 CPU-minutes out of the run, and the case stays open.
+   the order of the locked rows, whatever the order of the benches. The offset sigma moved to
+   the comparator alone and the front-end bench went to ten steps, which took about 100
+   CPU-minutes out of the run. adc_dc now runs the transient once a corner and the model after it
+   on the same inputs, and model_agreement reads its figure.
 
 Top-plate charge lost to the time step
    The 1 ns and 0.1 ns runs above disagreed by 3 LSB (codes 5 and 133 against 2 and 130 for

@@ -133,14 +133,14 @@ whole draw).
 ### Planted faults
 
 Each fault is a patch that `signoff run` applies to a copy of the project, and each is caught in
-CI. The figures in the last column come from runs of the same bench on a patched copy: `signoff
-sim` of the row's bench, and for the DNL `python3 -m kompensation.model_linearity` in the folder
-of one draw with the patched array's netlist.
+CI. The figures in the last column come from runs of the same bench on a patched copy (`signoff
+sim` of the row's bench) or from the fault's own run in CI.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | tests/faults/latch_input_vt.patch | the comparator's latch inputs drawn as pfet_01v8 instead of pfet_01v8_lvt, in the schematic and the layout | comparator_delay at ss_1v71_m40C (11.2 ns against 5) |
-| tests/faults/group_unit_swapped.patch | one unit of the 16-unit group drawn into the 8-unit group, in the layout's array plan and the schematic | weight_error (8.02 LSB at tt against 0.1); the model's worst DNL on ss_1v71_m40C draw 1 moves from 0.11 to 8.09 LSB |
+| tests/faults/group_unit_swapped.patch, entry group_unit_swapped_weights | one unit of the 16-unit group drawn into the 8-unit group, in the layout's array plan and the schematic | weight_error (8.02 LSB at tt against 0.1) |
+| the same patch, entry group_unit_swapped_linearity | the same slip | dnl_nominal, the model's DNL without mismatch at every corner (FAULT_DNL) |
 | tests/faults/held_code.patch | the controller clears its code at the end of S0 instead of B0, so the vref gates are on during sampling | logic_bench (1812 failed checks) |
 | tests/faults/bottom_plate_off.patch | the layout loop that drops the plate vias stops one row short | LVS of cap_dac in signoff/cap_dac.toml |
 
