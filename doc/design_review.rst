@@ -287,8 +287,9 @@ power-down mode and the column's rails, which come after the changes closed here
      - serious
      - adc_dc runs the transistors and then the model in one command bench, and model_agreement
        reads its figure. The controller is smaller.
-     - The fresh-clone .ci/run time in the closing note, and the pending item ci_time while it
-       stays above 30 minutes.
+     - ``bash .ci/run`` on a fresh clone of 197c035 took 49 min 47 s against 47 min 31 s before,
+       because the model draws and the eight-trial dac_settling grew. The pending item ci_time
+       stays open.
    * - DR-27
      - About 55 of the 153 uW at tt went to clocking 37 flip-flops on a free-running clock.
      - minor

@@ -46,29 +46,42 @@ commit given.
 
 | Row | Limit | tt | ss_1v71_m40C | ff_1v89_85C | Source | Status | Run |
 |---|---|---|---|---|---|---|---|
-| Code error, twelve DC inputs, LSB (dc_code_error_typ, dc_code_error) | at most 1.5 | 0 | 0 | 0 | extracted core | met | H |
-| Power at 3 MS/s, uW (power) | at most 200 at tt | 153.0 | 136.2 | 176.4 | extracted core | met | H, A |
-| DNL, worst of 100 draws, LSB (dnl) | at most 0.5 | 0.218 | 0.187 | 0.229 | model | met | H |
-| INL, worst of 100 draws, LSB (inl) | at most 0.5 | 0.186 | 0.192 | 0.211 | model | met | H |
-| SNDR, least of 100 draws, dB (sndr, stretch) | at least 47 | 49.05 | 49.23 | 48.87 | model, noise estimated | met | H |
-| Model against transistors, twelve DC inputs, LSB (model_agreement) | at most 1 | 0 | 0 | 0 | model and extracted core | met | H |
-| Comparator offset sigma, 40 draws, mV (comparator_offset_sigma) | at most 2 at tt | 1.00 | 1.00 | 1.15 | extracted comparator | met | H, I |
-| Comparator offset sigma, stretch, mV (comparator_offset_sigma_stretch) | at most 1 at tt | 1.001 | 1.003 | 1.15 | extracted comparator | missed (stretch) | H, I |
-| Systematic offset at the input, no mismatch, LSB (own row offset_at_input) | at most 0.1 | 0.035 | 0.055 | 0.035 | extracted core | met | H |
-| Comparator decision, 1 mV after 200 mV of opposite history, ns (comparator_delay) | at most 5 at ss | 1.97 | 2.86 | 1.47 | extracted core | met | D, H |
-| Input-dependent sampled error, 0.1 to 0.7 V, LSB (sampled_error) | at most 0.5 | 0.009 | 0.013 | 0.004 | extracted core | met | H |
-| Top-plate restore time constant, ns (own row top_restore_tau) | at most 3 at ss | 1.05 | 2.43 | 0.73 | extracted core | met | D, H |
-| Top-plate error at the strobe, LSB (own rows dac_settling, dac_settling_hot) | at most 0.05 | 0.002 | 0.002, and 0.042 at 85 C | 0.005 | extracted core | met | H |
-| Capacitor weight error, LSB (own row weight_error, and cap_dac's own row) | at most 0.1 | 0.035 | 0.030 | 0.041 | extracted cap_dac | met | H, E |
-| Preamp gain (comparator's own row preamp_gain) | at least 4 | 4.72 | 4.60 | 4.73 | extracted comparator | met | F |
-| SAR logic self-checking bench on the model, failed checks (logic_bench) | 0 | 0 | | | RTL and model | met | H |
-| SAR logic reset test (logic_reset) | 0 unknown outputs | 0 | | | RTL | met | H |
-| SAR logic setup slack, slow and fast Liberty, 5 % derate, ns (logic_setup_slack) | at least 0 | 1.13 | | | routed | met | H |
-| SAR logic hold slack, ns (logic_hold_slack) | at least 0 | 0.234 | | | routed | met | H |
-| SAR logic route violations (logic_route_violations) | 0 | 0 | | | routed | met | H |
+| Code error, twelve DC inputs, LSB (dc_code_error_typ, dc_code_error) | at most 1.5 | 0 | 0 | 0 | extracted core | met | J |
+| Power at 3 MS/s, uW (power) | at most 200 at tt | 119.8 | 107.0 | 136.8 | extracted core | met | J |
+| DNL, worst of 100 draws, LSB (dnl) | at most 0.5 | 0.218 | 0.187 | 0.243 | model | met | J |
+| INL, worst of 100 draws, LSB (inl) | at most 0.5 | 0.186 | 0.192 | 0.211 | model | met | J |
+| SNDR, least of 100 draws, dB (sndr, stretch) | at least 47 | 49.05 | 49.22 | 48.88 | model, noise estimated | met | J |
+| DNL of the draw without mismatch, LSB (own row dnl_nominal) | at most 0.25 | 0.140 | 0.109 | 0.175 | model | met | J |
+| Model against transistors, twelve DC inputs, LSB (model_agreement) | at most 1 | 0 | 0 | 0 | model and extracted core | met | J |
+| Model against transistors, comparator input at all 96 strobes, LSB at the input (own row strobe_difference) | at most 0.2 | 0.152 | 0.103 | 0.152 | model and extracted core | met | J |
+| The same at the strobes within 4 LSB of the input (own row strobe_difference_near) | at most 0.1 | 0.049 | 0.050 | 0.060 | model and extracted core | met | J |
+| Comparator offset sigma, 40 draws, mV (comparator_offset_sigma) | at most 2 at tt | 0.999 | 1.00 | 1.15 | extracted comparator | met | J, I |
+| Comparator offset sigma, stretch, mV (comparator_offset_sigma_stretch) | at most 1 at tt | 0.999 | 1.003 | 1.15 | extracted comparator | met at tt by 0.001 mV (stretch) | J, I |
+| Systematic offset at the input, no mismatch, LSB (own row offset_at_input) | at most 0.1 | 0.005 | 0.035 | 0.075 | extracted core | met | J |
+| Comparator decision, 1 mV after 200 mV of opposite history, ns (comparator_delay) | at most 5 at ss | 2.04 | 2.93 | | extracted core | met | J, G |
+| Input-dependent sampled error, 0.1 to 0.7 V, LSB (sampled_error) | at most 0.5 | 0.011 | 0.018 | 0.004 | extracted core | met | J |
+| Top-plate restore time constant, ns (own row top_restore_tau) | at most 3 at ss | 1.14 | 2.29 | | extracted core | met | J, G |
+| Top-plate error at the strobe, every trial, LSB (own row dac_settling) | at most 0.05 | 0.003 | 0.009 | 0.004 | extracted core | met | J |
+| The same at ss_1v71_m40C and 85 C (own row dac_settling_hot) | at most 0.05 | | 0.057 | | extracted core | missed, listed | J |
+| Capacitor weight error, LSB (own row weight_error, and cap_dac's own row) | at most 0.1 | 0.035 | 0.030 | 0.041 | extracted cap_dac | met | J |
+| Preamp gain (comparator's own row preamp_gain) | at least 4 | 4.72 | 4.60 | 4.73 | extracted comparator | met | J |
+| SAR logic self-checking bench on the model, failed checks (logic_bench) | 0 | 0 | | | RTL and model | met | J |
+| SAR logic reset test (logic_reset) | 0 unknown outputs | 0 | | | RTL | met | J |
+| SAR logic setup slack, slow and fast Liberty, 5 % derate, ns (logic_setup_slack) | at least 0 | 0.398 | | | routed | met | J |
+| SAR logic hold slack, ns (logic_hold_slack) | at least 0 | 0.177 | | | routed | met | J |
+| SAR logic route violations (logic_route_violations) | 0 | 0 | | | routed | met | J |
 
-The block parameters of the model, without mismatch, as the model_agreement runs of run H
-simulated them:
+Run J is the sign-off of this version, SIGNOFF OPEN on signoff/adc.toml with dac_settling_hot
+as its one open row, and SIGNOFF PASS on cap_dac and comparator. dac_settling judges all eight
+trials on six input paths, and B6 right after a B7 residue of +63.5 LSB misses at 85 C on the
+slow corner. The DAC has settled there, and the error is the preamp's recovery from the B7
+decision (design notes), so it stands in signoff/pending until the comparator is reworked.
+The comparator benches load comp with the controller's twelve gate inputs and drive top_en
+through the controller's own nor2b_1, both written from the synthesised netlist into
+build/sar_logic_loads.spice. That load moved the systematic offset at the input to 0.005 to 0.075
+LSB and the slow-corner delay to 2.93 ns.
+
+The block parameters of the model, without mismatch, as the adc_dc runs of run J simulated them:
 
 | Parameter | tt | ss_1v71_m40C | ff_1v89_85C |
 |---|---|---|---|
@@ -76,10 +89,12 @@ simulated them:
 | ctop, creplica, fF | 1408.5, 1266.5 | 1592.0, 1427.0 | 1235.8, 1114.6 |
 | Attenuation a | 0.834 | 0.853 | 0.815 |
 | alpha, clock high | 0.076 | 0.069 | 0.088 |
-| Comparator offset, mV | -0.327 | -0.054 | +0.181 |
+| Comparator offset, mV | -0.356 | -0.054 | +0.181 |
 | Comparator noise, estimate from .noise, uV rms | 224 | 192 | 252 |
-| Switch error of B7 and B0 at vin = 0, uV | -9, -19 | +47, +42 | -112, -121 |
-| Estimated noise of a decision at the input, LSB rms | 0.098 | 0.081 | 0.115 |
+| Switch error of B7 and B0 at vin = 0, uV | -9, -20 | +47, +43 | -112, -115 |
+| Bend at residues of -128 and +127 LSB, LSB at the input | -5.55, -2.69 | -6.30, -2.03 | -5.25, -2.94 |
+| Bend at residues of -64 and +63 LSB, LSB at the input | -0.82, -1.60 | -1.20, -1.14 | -0.84, -1.58 |
+| Estimated noise of a decision at the input, LSB rms | 0.099 | 0.082 | 0.116 |
 
 The estimated noise adds the kT/C of both plates to the comparator's. At ff_1v89_85C it is above
 0.1 LSB, so the ramp there has 74 or 75 conversions a code instead of 64.
@@ -89,20 +104,40 @@ The estimated noise adds the kT/C of both plates to the comparator's. At ff_1v89
 | A | `signoff sim signoff/adc.toml adc_dc --corner tt,ss_1v71_m40C,ff_1v89_85C --samples 10`, the first step of `make mismatch` (its runs without mismatch) | e0c36fa |
 | B | `signoff sim signoff/adc.toml comparator_offset --corner ss_1v71_m40C,ff_1v89_85C --samples 40`, when comparator_offset was the bench now named front_end_offset | e0c36fa |
 | C | `bash .ci/run` on a fresh clone with an empty HOME, its comparator_offset_sigma row on that same bench | 53aef17, whose sources are those of e0c36fa |
-| D | `signoff sim signoff/adc.toml comparator_delay comparator_offset sampling dac_settling --corner tt,ss_1v71_m40C,ff_1v89_85C --samples 0`, the short benches of `make corners` | e0c36fa |
 | E | `signoff run signoff/cap_dac.toml` | e0c36fa |
 | F | `signoff run signoff/comparator.toml` | e0c36fa |
-| H | `bash .ci/run` on a fresh clone with an empty HOME (`signoff run` on every configuration, SIGNOFF PASS on all three), 47 min 31 s | 57be042 |
+| G | `signoff sim signoff/adc.toml comparator_delay --corner tt` and `signoff sim signoff/adc.toml front_end_offset comparator_offset sampling --corner tt --samples 0`, after the comparator benches took the controller's loads | 4b09efd with the bench changes of 0359b91 |
+| H | `bash .ci/run` on a fresh clone with an empty HOME (`signoff run` on every configuration, SIGNOFF PASS on all three), 47 min 31 s, with the controller of 115 cells | 57be042 |
 | I | `signoff sim signoff/adc.toml comparator_offset --corner ss_1v71_m40C,ff_1v89_85C --samples 40`, the second step of `make mismatch` (4 min 16 s) | 5ca4fe2 |
+| J | `bash .ci/run` on a fresh clone with an empty HOME, 49 min 47 s: SIGNOFF OPEN on signoff/adc.toml (dac_settling_hot open), SIGNOFF PASS on signoff/cap_dac.toml and signoff/comparator.toml, 91 pytest cases passed | 197c035 |
 
-Without mismatch the twelve codes of run A are the ideal ones at all three corners (128, 127,
-252, 3, 223, 31, 192, 32, 159, 63, 100 and 64 for inputs at the centres of those codes), and so
-are those of the transistors and of the model in run H.
+Without mismatch the twelve codes of the transistors and of the model in run J are the ideal
+ones at all three corners (128, 127, 252, 3, 223, 31, 192, 32, 159, 63, 100 and 64 for inputs at
+the centres of those codes).
 
 The offset sigma is an estimate from 40 draws, and its spread is larger than the stretch row's
 margin. With the same seeds and the comparator placed after the kit cells in the deck, which
 gives each seed another draw, the comparator alone read 1.48 mV at tt (design notes). Read the
-stretch row as missed.
+stretch row as met on this set of draws alone.
+
+### Controller and power
+
+The controller holds its code in the switch enables and gates the clocks of the tap and the
+result (Controller below). It went from 115 cells to 70, and the power at tt from 153.0 uW (run
+H) to 119.8 uW (run J), within the design's 120 uW.
+
+| | Cells | Flip-flops | Clock gates | Gates | Transistors, kit SPICE |
+|---|---|---|---|---|---|
+| Before (57be042) | 115 | 37 | 0 | 78 | 1500 |
+| After (a2ba61b) | 70 | 30 | 2 | 38 | 1104 |
+
+| Source at tt, run J | Power, uW |
+|---|---|
+| vdd | 107.67 |
+| vref | 12.12 |
+| vcm | -0.05 |
+| clk | 0.03 |
+| Total | 119.78 |
 
 ### Linearity
 
@@ -110,7 +145,11 @@ stretch row as missed.
 16,384 samples (4085 cycles) in place of CI's 4096. Run L, on a fresh clone of 57be042 with an
 empty HOME, took 28 min 55 s on 8 cores and met both rows on every one of the 900 draws. The
 datasheet (doc/datasheet.md, written by `make datasheet` from runs H and L) has the curves of the
-worst draw, the histograms over the draws and the spectrum.
+worst draw, the histograms over the draws and the spectrum. Neither run L nor the datasheet was
+repeated for this version, whose controller draws less power (run J) and whose model adds the
+bend and the controller's load on comp. The bend moves no decision, and the 100 draws a corner
+of run J gave a largest DNL of 0.218, 0.187 and 0.243 LSB, so read the datasheet's power and
+controller figures as those of 57be042.
 
 | Corner | Largest DNL, LSB | Median DNL | Largest INL, LSB | Median INL | Least SNDR, dB | Median SNDR |
 |---|---|---|---|---|---|---|
@@ -138,16 +177,16 @@ sim` of the row's bench) or from the fault's own run in CI.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| tests/faults/latch_input_vt.patch | the comparator's latch inputs drawn as pfet_01v8 instead of pfet_01v8_lvt, in the schematic and the layout | comparator_delay at ss_1v71_m40C (11.2 ns against 5) |
+| tests/faults/latch_input_vt.patch | the comparator's latch inputs drawn as pfet_01v8 instead of pfet_01v8_lvt, in the schematic and the layout | comparator_delay at ss_1v71_m40C: with the controller's twelve gates on comp the run finds no edge of comp within the strobe's half cycle, so it gives no delay (run J); 11.2 ns against 5 with one flip-flop on comp (57be042) |
 | tests/faults/group_unit_swapped.patch, entry group_unit_swapped_weights | one unit of the 16-unit group drawn into the 8-unit group, in the layout's array plan and the schematic | weight_error (8.02 LSB at tt against 0.1) |
-| the same patch, entry group_unit_swapped_linearity | the same slip | dnl_nominal, the model's DNL without mismatch at every corner (FAULT_DNL) |
-| tests/faults/held_code.patch | the controller clears its code at the end of S0 instead of B0, so the vref gates are on during sampling | logic_bench (1812 failed checks) |
+| the same patch, entry group_unit_swapped_linearity | the same slip | dnl_nominal, the model's DNL without mismatch at every corner (8.02 LSB at ss_1v71_m40C against 0.25, run J) |
+| tests/faults/held_code.patch | the controller clears its code at the end of S0 instead of B0, so the vref gates are on during sampling | logic_bench (1812 failed checks, run J) |
 | tests/faults/bottom_plate_off.patch | the layout loop that drops the plate vias stops one row short | LVS of cap_dac in signoff/cap_dac.toml |
 
 ### Mismatch
 
 `make mismatch` runs adc_dc on ten fixed seeds at each corner and comparator_offset with 40
-draws at the slow and fast corners (runs A and I). Run A took 130 min 53 s of wall time on 8
+draws at the slow and fast corners (runs A and I). It was not run again for this version. Run A took 130 min 53 s of wall time on 8
 cores shared with other runs. Its ff_1v89_85C draws were stopped to share the cores, so draws 1
 to 4 there come from `signoff sim signoff/adc.toml adc_dc --corner ff_1v89_85C --samples 4` and
 draws 5 to 10 from the decks that run A wrote, run by hand with ngspice and `python3 -m
@@ -177,7 +216,8 @@ comparator_offset was the front-end bench, and met every row at all 20 crossings
 dac_settling at 85 C and 1.71 V with high-resistance passives (0.052 LSB with slow transistors,
 0.053 LSB with fast ones). The string's resistors were then shortened (commit e0c36fa), the two
 cases read 0.042 and 0.031 LSB, and the slow case is kept in CI as the own row dac_settling_hot.
-The crossings were not run again with the comparator-alone offset bench.
+The crossings were not run again with the comparator-alone offset bench, the eight-trial
+dac_settling bench or the controller's loads on the comparator benches.
 
 | Row | Range over the 20 crossings | Worst crossing |
 |---|---|---|
@@ -226,7 +266,15 @@ Other targets:
 | `make linearity` | model_linearity on 300 draws a corner with a sine of 16,384 samples, about 30 minutes on 8 cores (Linearity above) |
 | `make datasheet` | writes doc/datasheet.md and its plots from the runs of `make signoff` and `make linearity`, running either first where its record in build/stamps/ is missing, and from the block benches at each corner. It installs matplotlib, which only this target uses. |
 
-CI_TIME_PARAGRAPH
+CI takes longer than its 30-minute aim: run J took 49 min 47 s on 8 cores. The three adc_dc
+transients start first and end 25 to 29 minutes in (1429 to 1673 s each beside seven other runs,
+and about 25 s more for the block parameters and the model). The 303 model draws, 32 s each
+(median) on a full machine, are handed out beside them and end 36 minutes in. Only then does
+signoff start the rows of signoff/adc.toml's own benches, because it runs them in the order of
+the rows, locked rows first, and the four dac_settling runs, about 12 minutes each since the bench
+judges all eight trials, end at 48 minutes. The planted faults take one more minute. The
+converter's tolerances (`reltol=1e-4 trtol=70` with `chgtol=1e-16`) were chosen against a fine
+reference, and no faster setting passed that comparison (design notes).
 
 ## Interface
 
