@@ -395,7 +395,7 @@ figures as a list of measured transition levels.
 | layout/ | Magic scripts of the drawn core: cap_dac and comparator |
 | rtl/, tb/ | the SAR controller, its reset test and logic_bench |
 | model/ | the real-number model and its run over an input list |
-| flow/ | synthesis script, the SPICE writer for the synthesised controller, the logic flow, the crossings configuration and the layout picture script |
+| flow/ | synthesis script, the SPICE writer for the synthesised controller and for its loads in the comparator benches, the logic flow, the crossings configuration and the layout picture script |
 | benches/ | ngspice benches, and the block-parameter deck of the model |
 | kompensation/ | Python: raw files, codes, DNL, INL and spectra, the model benches, the block parameters and the datasheet |
 | tests/ | pytest, with own inputs in tests/cases/ and planted faults in tests/faults/ |
