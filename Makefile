@@ -62,7 +62,7 @@ build/sar_logic.spice: rtl/sar_logic.sv flow/synth.tcl flow/spice_netlist.py $(C
 # Typical conversion
 typ: all
 	@status=0; $(SIGNOFF) sim $(CONFIG) adc_dc --corner tt || status=$$?; \
-	  grep -E '^\||^(code_error_lsb|power_uw|code_difference_lsb|strobe_difference_lsb) = ' \
+	  grep -E '^\||^(code_error_lsb|power_uw|code_difference_lsb|strobe_difference_lsb|strobe_difference_near_lsb) = ' \
 	    build/signoff/adc.sim.adc_dc/spec/adc_dc/tt/command.log || true; exit $$status
 
 # Every corner, no mismatch

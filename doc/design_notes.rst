@@ -359,8 +359,8 @@ Comparator input bent at large residues
    alpha hold. The block-parameter deck now converts the centres of codes 255 and 0 along their
    own paths after its two conversions and reads the plates at B7 to B4 (residues of 16 to 128
    LSB of each sign). The model adds the shift measured there, joined through (0, 0). Straight
-   lines between the points still missed by 0.56 LSB at -99 LSB, so a monotone cubic joins
-   them, and the largest difference fell to 0.137, 0.104 and 0.170 LSB at tt, ss_1v71_m40C and
+   lines between the points still missed by 0.56 LSB at -99 LSB, so a cubic that never overshoots
+   the points joins them, and the largest difference fell to 0.137, 0.104 and 0.170 LSB at tt, ss_1v71_m40C and
    ff_1v89_85C (the transient of cec5d29 against the deck of 9728514 at tt, and ``signoff sim
    signoff/adc.toml adc_dc --corner ss_1v71_m40C,ff_1v89_85C`` at 9728514). What remains is
    memory. The same +64 LSB residue reads up to 0.17 LSB apart when it is met fresh at B7 (codes

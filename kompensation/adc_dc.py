@@ -106,12 +106,6 @@ def agreement(transistor_codes, model_codes, plates, modelled, lsb):
     return abs(code_difference), abs(strobe_difference), abs(near_difference)
 
 
-def lsb_at_comparator(parameters):
-    """One LSB of input referred to the comparator's input, through a (1 - alpha)."""
-    array = sum(parameters[name] for name in ("c16", "c8", "c4", "c2", "c1", "csub"))
-    return (1 - parameters["alpha"]) * array / parameters["ctop"] * parameters["vref"] / 256
-
-
 def main():
     folder, header, netlist = spice.environment()
     vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
@@ -143,7 +137,7 @@ def main():
         return 1
 
     # Compare codes and strobes
-    lsb = lsb_at_comparator(parameters)
+    lsb = block_parameters.lsb_at_comparator(parameters)
     code_difference, strobe_difference, near_difference = agreement([row[1] for row in rows], found, plates,
                                                                     modelled, lsb)
 

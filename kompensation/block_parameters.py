@@ -74,6 +74,12 @@ def check_draw(figures):
                              f"{alone * 1e3:.4f} mV against {converter * 1e3:.4f} mV in the converter")
 
 
+def lsb_at_comparator(values):
+    """One LSB of input referred to the comparator's input, through a (1 - alpha)."""
+    array = sum(values[name] for name in CAPACITORS + ["csub"])
+    return (1 - values["alpha"]) * array / values["ctop"] * values["vref"] / 256
+
+
 def top_step(figures, code, vin):
     """Top-plate step of the charge equation for a trial code and input."""
     bits = [(code >> (3 + bit)) & 1 for bit in range(4, -1, -1)]

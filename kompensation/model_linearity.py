@@ -31,8 +31,7 @@ def noise_lsb(parameters):
     top = math.sqrt(BOLTZMANN * kelvin / parameters["ctop"])
     replica = math.sqrt(BOLTZMANN * kelvin / parameters["creplica"])
     comparator = parameters["noise"]
-    array = sum(parameters[name] for name in ("c16", "c8", "c4", "c2", "c1", "csub"))
-    lsb = (1 - parameters["alpha"]) * array / parameters["ctop"] * parameters["vref"] / CODES
+    lsb = block_parameters.lsb_at_comparator(parameters)
     total = math.sqrt(top**2 + replica**2 + comparator**2)
     return total / lsb, {"top_ktc": top, "replica_ktc": replica, "comparator": comparator, "lsb_at_comparator": lsb}
 

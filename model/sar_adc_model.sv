@@ -140,8 +140,9 @@ module sar_adc_model (
 
     // Tabulate the bend through its points and (0, 0)
     // The comparator input leaves the charge equation once the input pair is steered, so the model
-    // adds the shift measured at eight residues. A monotone cubic (Fritsch and Carlson) joins the
-    // points, because straight lines miss the bend between the measured residues by up to 0.5 LSB.
+    // adds the shift measured at eight residues. A cubic joins the points, because straight lines
+    // miss the bend between them by about 0.5 LSB. Each knot's slope is a harmonic mean of its two
+    // secants, zero where they change sign, so the cubic never overshoots the points.
     task automatic tabulate_bends();
         real swap;
         real secant[BEND_KNOTS - 1];
@@ -183,7 +184,7 @@ module sar_adc_model (
                                    + (secant[j] + 2.0 * secant[j - 1]) / secant[j]);
 
         // Sample the cubic finely between the outer points
-        // A lookup runs several times faster in Icarus than the cubic, which every decision needs.
+        // Every decision needs the bend, and the cubic itself slowed a model run by a fifth in Icarus.
         bend_step = (bend_x[BEND_KNOTS - 1] - bend_x[0]) / BEND_TABLE;
         for (int i = 0; i <= BEND_TABLE; i++)
             bend_table[i] = bend_cubic(bend_x[0] + i * bend_step);
@@ -205,7 +206,7 @@ module sar_adc_model (
         return bend_table[i] + (position - i) * (bend_table[i + 1] - bend_table[i]);
     endfunction
 
-    // Monotone cubic between the knots
+    // Cubic between the knots
     function automatic real bend_cubic(real x);
         real width, t, h00, h10, h01, h11;
         int j = 0;

@@ -349,8 +349,9 @@ the kT/C noise of the top plate and of top_replica, and at each falling clock ed
 
 bend(delta) is the shift of the comparator input once a large residue steers the input pair. It
 is zero at zero residue, measured at eight residues of 16 to 128 LSB of each sign, and joined by
-a monotone cubic. It never changes the sign of diff, so it moves no decision, but without it the
-model's comparator input was 5.2 LSB off the transistors' at the largest residues.
+a cubic that never overshoots the points. Within 16 LSB of zero residue it stays below 0.1 LSB,
+so it hardly moves a decision, but without it the model's comparator input was 5.2 LSB off the
+transistors' at the largest residues.
 
 n_top and n_replica have sigmas of sqrt(kT / ctop) and sqrt(kT / creplica) and are drawn once a
 conversion. n_comparator is drawn at each decision from the comparator's noise, an estimate from
