@@ -63,6 +63,8 @@ def released(signals, edges):
     return signals, edges
 
 
+REFERENCE_LEVEL = 127.5
+REFERENCE_BIT = 6
 PATHS = [(127.5, 8, (7, 2, 1, 0)), (191.5, 2, (6,)), (64.5, 2, (6,)), (223.5, 3, (5,)), (239.5, 4, (4,)), (247.5, 5, (3,))]
 
 
@@ -79,11 +81,13 @@ def tried_codes(level, count):
 
 
 def settling():
-    """Each path three times: history, one cycle a trial, and four cycles a trial.
+    """Each path once, up to its last judged trial, with every judged trial held for four cycles.
 
-    A path stops after its last judged trial. quiet keeps the comparator's strobe off while sampling
-    and in the first three cycles of each held trial, so every pass strobes once a trial and the
-    floating top_replica carries the same kickback.
+    The plates of a judged trial are read at the fall of its first cycle, where a conversion would
+    strobe it, and at the fall of its fourth, settled, with the same history before both. quiet
+    keeps the comparator's strobe off while sampling and in the first three cycles of each held
+    trial, so the pass strobes once a trial as a conversion does. Path 127.5 also holds B6, whose
+    settled plates give the attenuation.
     """
     taps = sorted({code & 7 for level, count, _ in PATHS for code in tried_codes(level, count)} | {0})
     keys = ["sample", "top_en", "sub_en", "quiet"] + [f"ref{bit}" for bit in range(5)] + [f"gnd{bit}" for bit in range(5)]
@@ -105,19 +109,26 @@ def settling():
             signals[key].append(int(bool(levels.get(key, 0))))
 
     cycle(sample=1, top_en=1)
-    for level, count, _ in PATHS:
+    for level, count, bits in PATHS:
         inputs.append((len(signals["sample"]), level))
-        for kind, hold in [("history", 1), ("fast", 1), ("held", 4)]:
-            start = len(signals["sample"])
-            cycle(sample=1, top_en=1)
-            cycle(sample=1, top_en=1)
-            releases.append(f"{start + 1.5}*tclk")
-            for index, code in enumerate(tried_codes(level, count)):
-                for repeat in range(hold):
-                    cycle(code, held=repeat < hold - 1)
+        held_bits = set(bits) | ({REFERENCE_BIT} if level == REFERENCE_LEVEL else set())
+        start = len(signals["sample"])
+        cycle(sample=1, top_en=1)
+        cycle(sample=1, top_en=1)
+        releases.append(f"{start + 1.5}*tclk")
+        for index, code in enumerate(tried_codes(level, count)):
+            bit = 7 - index
+            if bit not in held_bits:
+                cycle(code)
+                continue
 
-                # Number the strobe as its falling clk edge, fall=k+1 in cycle k
-                strobes.append((level, 7 - index, code, kind, len(signals["sample"])))
+            # Number each read as its falling clk edge, fall=k+1 in cycle k
+            cycle(code, held=True)
+            strobes.append((level, bit, code, "fast", len(signals["sample"])))
+            cycle(code, held=True)
+            cycle(code, held=True)
+            cycle(code)
+            strobes.append((level, bit, code, "held", len(signals["sample"])))
     cycle(sample=1, top_en=1)
     signals, edges = released(signals, {"top_en": [(moment, 0) for moment in releases]})
     return "ven_", signals, edges, inputs, strobes
@@ -135,7 +146,7 @@ def input_source(inputs):
 def strobe_measures(strobes):
     """Finds at the judging strobes, the attenuation, each judged trial's error at the input, and the largest."""
     judged = sorted(((level, bit) for level, _, bits in PATHS for bit in bits), key=lambda key: (-key[1], key[0]))
-    reference = [(127.5, 7), (127.5, 6)]
+    reference = [(REFERENCE_LEVEL, 7), (REFERENCE_LEVEL, REFERENCE_BIT)]
     strobe = {(level, bit, kind): (code, fall) for level, bit, code, kind, fall in strobes}
 
     table = ["* trial  input, LSB  residue, LSB  fast     held"]

@@ -380,6 +380,16 @@ Controller cells in the block-parameter deck
    of input capacitance from the kit's typical Liberty as one capacitor, in place of the 2 fF
    that stood in for a single flip-flop input.
 
+dac_settling three times slower with every trial judged
+   Judging all eight trials on six paths, each converted three times (a history pass, a pass at
+   one cycle a trial and one at four), took the bench from 56 to 182 clock cycles and from 4 min
+   41 s to 13 min 8 s at tt (``signoff sim signoff/adc.toml dac_settling --corner tt`` at commit
+   3694e47), and its four runs ended CI 12 minutes after every other bench. The history pass read
+   within 0.001 LSB of the measured one at ss_1v71_m40C and 85 C. Each path now converts once and
+   holds only its judged trials for four cycles, and the plates at the first cycle's fall, where a
+   conversion strobes, are compared with those at the fourth, after the same history. The bench
+   is 68 cycles long.
+
 Build
 -----
 

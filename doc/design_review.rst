@@ -255,8 +255,9 @@ power-down mode and the column's rails, which come after the changes closed here
      - serious (bench)
      - Six input paths (centres of codes 127, 191, 64, 223, 239 and 247) bring every trial within
        4 LSB of its residue, and the inputs at 64.5 and 191.5 LSB put a small B6 residue right
-       after 63.5 LSB of the opposite sign. Each path runs a history pass, a fast pass and a held
-       pass, and the bench names the strobe that judges each trial.
+       after 63.5 LSB of the opposite sign. Each path converts once and holds each judged trial
+       for four cycles, and its plates at the first cycle's strobe are compared with those at the
+       fourth, after the same history. The bench names the strobe that judges each trial.
      - dac_settling at every corner and dac_settling_hot. B6 after +63.5 LSB reads 0.057 LSB at
        ss_1v71_m40C and 85 C, from the preamp's recovery, and that row stands open.
    * - DR-23

@@ -34,7 +34,7 @@ def test_settling_judges_every_trial_near_its_decision():
     for level, bit in judged:
         code, fast = strobes[level, bit, "fast"]
         assert abs(code - level) < 4
-        assert strobes[level, bit, "held"][1] > fast > strobes[level, bit, "history"][1]
+        assert strobes[level, bit, "held"][1] == fast + 3
 
 
 def test_settling_follows_a_large_residue_of_opposite_sign():

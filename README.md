@@ -73,8 +73,8 @@ commit given.
 
 Run J is the sign-off of this version, SIGNOFF OPEN on signoff/adc.toml with dac_settling_hot
 as its one open row, and SIGNOFF PASS on cap_dac and comparator. dac_settling judges all eight
-trials on six input paths, and B6 right after a B7 residue of +63.5 LSB misses at 85 C on the
-slow corner. The DAC has settled there, and the error is the preamp's recovery from the B7
+trials on six input paths, each converted once with its judged trials held for four cycles,
+and B6 right after a B7 residue of +63.5 LSB misses at 85 C on the slow corner. The DAC has settled there, and the error is the preamp's recovery from the B7
 decision (design notes), so it stands in signoff/pending until the comparator is reworked.
 The comparator benches load comp with the controller's twelve gate inputs and drive top_en
 through the controller's own nor2b_1, both written from the synthesised netlist into
