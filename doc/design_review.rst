@@ -258,8 +258,9 @@ power-down mode and the column's rails, which come after the changes closed here
        after 63.5 LSB of the opposite sign. Each path converts once and holds each judged trial
        for four cycles, and its plates at the first cycle's strobe are compared with those at the
        fourth, after the same history. The bench names the strobe that judges each trial.
-     - dac_settling at every corner and dac_settling_hot. B6 after +63.5 LSB reads 0.057 LSB at
-       ss_1v71_m40C and 85 C, from the preamp's recovery, and that row stands open.
+     - dac_settling at every corner (at most 0.007 LSB) and dac_settling_hot. B6 after +63.5 LSB
+       reads 0.057 LSB at ss_1v71_m40C and 85 C, from the preamp's recovery, and that row stands
+       open.
    * - DR-23
      - model_agreement compared codes at twelve code centres, so a model error below about
        1.5 LSB could not show.
@@ -288,9 +289,8 @@ power-down mode and the column's rails, which come after the changes closed here
      - serious
      - adc_dc runs the transistors and then the model in one command bench, and model_agreement
        reads its figure. The controller is smaller.
-     - ``bash .ci/run`` on a fresh clone of 197c035 took 49 min 47 s against 47 min 31 s before,
-       because the model draws and the eight-trial dac_settling grew. The pending item ci_time
-       stays open.
+     - ``bash .ci/run`` on a fresh clone of 2aac64d took 37 min 37 s against 47 min 31 s before.
+       The pending item ci_time stays open.
    * - DR-27
      - About 55 of the 153 uW at tt went to clocking 37 flip-flops on a free-running clock.
      - minor

@@ -46,33 +46,35 @@ commit given.
 
 | Row | Limit | tt | ss_1v71_m40C | ff_1v89_85C | Source | Status | Run |
 |---|---|---|---|---|---|---|---|
-| Code error, twelve DC inputs, LSB (dc_code_error_typ, dc_code_error) | at most 1.5 | 0 | 0 | 0 | extracted core | met | J |
-| Power at 3 MS/s, uW (power) | at most 200 at tt | 119.8 | 107.0 | 136.8 | extracted core | met | J |
-| DNL, worst of 100 draws, LSB (dnl) | at most 0.5 | 0.218 | 0.187 | 0.243 | model | met | J |
-| INL, worst of 100 draws, LSB (inl) | at most 0.5 | 0.186 | 0.192 | 0.211 | model | met | J |
-| SNDR, least of 100 draws, dB (sndr, stretch) | at least 47 | 49.05 | 49.22 | 48.88 | model, noise estimated | met | J |
-| DNL of the draw without mismatch, LSB (own row dnl_nominal) | at most 0.25 | 0.140 | 0.109 | 0.175 | model | met | J |
-| Model against transistors, twelve DC inputs, LSB (model_agreement) | at most 1 | 0 | 0 | 0 | model and extracted core | met | J |
-| Model against transistors, comparator input at all 96 strobes, LSB at the input (own row strobe_difference) | at most 0.2 | 0.152 | 0.103 | 0.152 | model and extracted core | met | J |
-| The same at the strobes within 4 LSB of the input (own row strobe_difference_near) | at most 0.1 | 0.049 | 0.050 | 0.060 | model and extracted core | met | J |
-| Comparator offset sigma, 40 draws, mV (comparator_offset_sigma) | at most 2 at tt | 0.999 | 1.00 | 1.15 | extracted comparator | met | J, I |
-| Comparator offset sigma, stretch, mV (comparator_offset_sigma_stretch) | at most 1 at tt | 0.999 | 1.003 | 1.15 | extracted comparator | met at tt by 0.001 mV (stretch) | J, I |
-| Systematic offset at the input, no mismatch, LSB (own row offset_at_input) | at most 0.1 | 0.005 | 0.035 | 0.075 | extracted core | met | J |
-| Comparator decision, 1 mV after 200 mV of opposite history, ns (comparator_delay) | at most 5 at ss | 2.04 | 2.93 | | extracted core | met | J, G |
-| Input-dependent sampled error, 0.1 to 0.7 V, LSB (sampled_error) | at most 0.5 | 0.011 | 0.018 | 0.004 | extracted core | met | J |
-| Top-plate restore time constant, ns (own row top_restore_tau) | at most 3 at ss | 1.14 | 2.29 | | extracted core | met | J, G |
-| Top-plate error at the strobe, every trial, LSB (own row dac_settling) | at most 0.05 | 0.003 | 0.009 | 0.004 | extracted core | met | J |
-| The same at ss_1v71_m40C and 85 C (own row dac_settling_hot) | at most 0.05 | | 0.057 | | extracted core | missed, listed | J |
-| Capacitor weight error, LSB (own row weight_error, and cap_dac's own row) | at most 0.1 | 0.035 | 0.030 | 0.041 | extracted cap_dac | met | J |
-| Preamp gain (comparator's own row preamp_gain) | at least 4 | 4.72 | 4.60 | 4.73 | extracted comparator | met | J |
-| SAR logic self-checking bench on the model, failed checks (logic_bench) | 0 | 0 | | | RTL and model | met | J |
-| SAR logic reset test (logic_reset) | 0 unknown outputs | 0 | | | RTL | met | J |
-| SAR logic setup slack, slow and fast Liberty, 5 % derate, ns (logic_setup_slack) | at least 0 | 0.398 | | | routed | met | J |
-| SAR logic hold slack, ns (logic_hold_slack) | at least 0 | 0.177 | | | routed | met | J |
-| SAR logic route violations (logic_route_violations) | 0 | 0 | | | routed | met | J |
+| Code error, twelve DC inputs, LSB (dc_code_error_typ, dc_code_error) | at most 1.5 | 0 | 0 | 0 | extracted core | met | K |
+| Power at 3 MS/s, uW (power) | at most 200 at tt | 119.8 | 107.0 | 136.8 | extracted core | met | K |
+| DNL, worst of 100 draws, LSB (dnl) | at most 0.5 | 0.218 | 0.187 | 0.243 | model | met | K |
+| INL, worst of 100 draws, LSB (inl) | at most 0.5 | 0.186 | 0.192 | 0.211 | model | met | K |
+| SNDR, least of 100 draws, dB (sndr, stretch) | at least 47 | 49.05 | 49.22 | 48.88 | model, noise estimated | met | K |
+| DNL of the draw without mismatch, LSB (own row dnl_nominal) | at most 0.25 | 0.140 | 0.109 | 0.175 | model | met | K |
+| Model against transistors, twelve DC inputs, LSB (model_agreement) | at most 1 | 0 | 0 | 0 | model and extracted core | met | K |
+| Model against transistors, comparator input at all 96 strobes, LSB at the input (own row strobe_difference) | at most 0.2 | 0.152 | 0.103 | 0.152 | model and extracted core | met | K |
+| The same at the strobes within 4 LSB of the input (own row strobe_difference_near) | at most 0.1 | 0.049 | 0.050 | 0.060 | model and extracted core | met | K |
+| Comparator offset sigma, 40 draws, mV (comparator_offset_sigma) | at most 2 at tt | 0.999 | 1.00 | 1.15 | extracted comparator | met | K, I |
+| Comparator offset sigma, stretch, mV (comparator_offset_sigma_stretch) | at most 1 at tt | 0.999 | 1.003 | 1.15 | extracted comparator | met at tt by 0.001 mV (stretch) | K, I |
+| Systematic offset at the input, no mismatch, LSB (own row offset_at_input) | at most 0.1 | 0.005 | 0.035 | 0.075 | extracted core | met | K |
+| Comparator decision, 1 mV after 200 mV of opposite history, ns (comparator_delay) | at most 5 at ss | 2.04 | 2.93 | | extracted core | met | K, G |
+| Input-dependent sampled error, 0.1 to 0.7 V, LSB (sampled_error) | at most 0.5 | 0.011 | 0.018 | 0.004 | extracted core | met | K |
+| Top-plate restore time constant, ns (own row top_restore_tau) | at most 3 at ss | 1.14 | 2.29 | | extracted core | met | K, G |
+| Top-plate error at the strobe, every trial, LSB (own row dac_settling) | at most 0.05 | 0.003 | 0.007 | 0.004 | extracted core | met | K |
+| The same at ss_1v71_m40C and 85 C (own row dac_settling_hot) | at most 0.05 | | 0.057 | | extracted core | missed, listed | K |
+| Capacitor weight error, LSB (own row weight_error, and cap_dac's own row) | at most 0.1 | 0.035 | 0.030 | 0.041 | extracted cap_dac | met | K |
+| Preamp gain (comparator's own row preamp_gain) | at least 4 | 4.72 | 4.60 | 4.73 | extracted comparator | met | K |
+| SAR logic self-checking bench on the model, failed checks (logic_bench) | 0 | 0 | | | RTL and model | met | K |
+| SAR logic reset test (logic_reset) | 0 unknown outputs | 0 | | | RTL | met | K |
+| SAR logic setup slack, slow and fast Liberty, 5 % derate, ns (logic_setup_slack) | at least 0 | 0.398 | | | routed | met | K |
+| SAR logic hold slack, ns (logic_hold_slack) | at least 0 | 0.177 | | | routed | met | K |
+| SAR logic route violations (logic_route_violations) | 0 | 0 | | | routed | met | K |
 
-Run J is the sign-off of this version, SIGNOFF OPEN on signoff/adc.toml with dac_settling_hot
-as its one open row, and SIGNOFF PASS on cap_dac and comparator. dac_settling judges all eight
+Run K is the sign-off of this version, SIGNOFF OPEN on signoff/adc.toml with dac_settling_hot
+as its one open row, and SIGNOFF PASS on cap_dac and comparator. Run J, on the same circuits with
+the three-pass dac_settling bench, gave the same figures except dac_settling (0.003, 0.009 and
+0.004 LSB) and dac_settling_hot (0.0572 LSB). dac_settling judges all eight
 trials on six input paths, each converted once with its judged trials held for four cycles,
 and B6 right after a B7 residue of +63.5 LSB misses at 85 C on the slow corner. The DAC has settled there, and the error is the preamp's recovery from the B7
 decision (design notes), so it stands in signoff/pending until the comparator is reworked.
@@ -81,7 +83,7 @@ through the controller's own nor2b_1, both written from the synthesised netlist 
 build/sar_logic_loads.spice. That load moved the systematic offset at the input to 0.005 to 0.075
 LSB and the slow-corner delay to 2.93 ns.
 
-The block parameters of the model, without mismatch, as the adc_dc runs of run J simulated them:
+The block parameters of the model, without mismatch, as the adc_dc runs of runs J and K simulated them:
 
 | Parameter | tt | ss_1v71_m40C | ff_1v89_85C |
 |---|---|---|---|
@@ -110,8 +112,10 @@ The estimated noise adds the kT/C of both plates to the comparator's. At ff_1v89
 | H | `bash .ci/run` on a fresh clone with an empty HOME (`signoff run` on every configuration, SIGNOFF PASS on all three), 47 min 31 s, with the controller of 115 cells | 57be042 |
 | I | `signoff sim signoff/adc.toml comparator_offset --corner ss_1v71_m40C,ff_1v89_85C --samples 40`, the second step of `make mismatch` (4 min 16 s) | 5ca4fe2 |
 | J | `bash .ci/run` on a fresh clone with an empty HOME, 49 min 47 s: SIGNOFF OPEN on signoff/adc.toml (dac_settling_hot open), SIGNOFF PASS on signoff/cap_dac.toml and signoff/comparator.toml, 91 pytest cases passed | 197c035 |
+| K | `bash .ci/run` on a fresh clone with an empty HOME, 37 min 37 s: SIGNOFF OPEN on signoff/adc.toml (dac_settling_hot open), SIGNOFF PASS on signoff/cap_dac.toml and signoff/comparator.toml, 92 pytest cases passed | 2aac64d |
+| T | `make typ`, 20 min 60 s, the same twelve codes, power and strobe differences as run J | f968104 |
 
-Without mismatch the twelve codes of the transistors and of the model in run J are the ideal
+Without mismatch the twelve codes of the transistors and of the model in runs J and K are the ideal
 ones at all three corners (128, 127, 252, 3, 223, 31, 192, 32, 159, 63, 100 and 64 for inputs at
 the centres of those codes).
 
@@ -124,14 +128,14 @@ stretch row as met on this set of draws alone.
 
 The controller holds its code in the switch enables and gates the clocks of the tap and the
 result (Controller below). It went from 115 cells to 70, and the power at tt from 153.0 uW (run
-H) to 119.8 uW (run J), within the design's 120 uW.
+H) to 119.8 uW (runs J and K), within the design's 120 uW.
 
 | | Cells | Flip-flops | Clock gates | Gates | Transistors, kit SPICE |
 |---|---|---|---|---|---|
 | Before (57be042) | 115 | 37 | 0 | 78 | 1500 |
 | After (a2ba61b) | 70 | 30 | 2 | 38 | 1104 |
 
-| Source at tt, run J | Power, uW |
+| Source at tt, run K | Power, uW |
 |---|---|
 | vdd | 107.67 |
 | vref | 12.12 |
@@ -146,9 +150,9 @@ H) to 119.8 uW (run J), within the design's 120 uW.
 empty HOME, took 28 min 55 s on 8 cores and met both rows on every one of the 900 draws. The
 datasheet (doc/datasheet.md, written by `make datasheet` from runs H and L) has the curves of the
 worst draw, the histograms over the draws and the spectrum. Neither run L nor the datasheet was
-repeated for this version, whose controller draws less power (run J) and whose model adds the
+repeated for this version, whose controller draws less power (run K) and whose model adds the
 bend and the controller's load on comp. The bend moves no decision, and the 100 draws a corner
-of run J gave a largest DNL of 0.218, 0.187 and 0.243 LSB, so read the datasheet's power and
+of runs J and K gave a largest DNL of 0.218, 0.187 and 0.243 LSB, so read the datasheet's power and
 controller figures as those of 57be042.
 
 | Corner | Largest DNL, LSB | Median DNL | Largest INL, LSB | Median INL | Least SNDR, dB | Median SNDR |
@@ -177,10 +181,10 @@ sim` of the row's bench) or from the fault's own run in CI.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| tests/faults/latch_input_vt.patch | the comparator's latch inputs drawn as pfet_01v8 instead of pfet_01v8_lvt, in the schematic and the layout | comparator_delay at ss_1v71_m40C: with the controller's twelve gates on comp the run finds no edge of comp within the strobe's half cycle, so it gives no delay (run J); 11.2 ns against 5 with one flip-flop on comp (57be042) |
+| tests/faults/latch_input_vt.patch | the comparator's latch inputs drawn as pfet_01v8 instead of pfet_01v8_lvt, in the schematic and the layout | comparator_delay at ss_1v71_m40C: with the controller's twelve gates on comp the run finds no edge of comp within the strobe's half cycle, so it gives no delay (runs J and K); 11.2 ns against 5 with one flip-flop on comp (57be042) |
 | tests/faults/group_unit_swapped.patch, entry group_unit_swapped_weights | one unit of the 16-unit group drawn into the 8-unit group, in the layout's array plan and the schematic | weight_error (8.02 LSB at tt against 0.1) |
-| the same patch, entry group_unit_swapped_linearity | the same slip | dnl_nominal, the model's DNL without mismatch at every corner (8.02 LSB at ss_1v71_m40C against 0.25, run J) |
-| tests/faults/held_code.patch | the controller clears its code at the end of S0 instead of B0, so the vref gates are on during sampling | logic_bench (1812 failed checks, run J) |
+| the same patch, entry group_unit_swapped_linearity | the same slip | dnl_nominal, the model's DNL without mismatch at every corner (8.02 LSB at ss_1v71_m40C against 0.25, runs J and K) |
+| tests/faults/held_code.patch | the controller clears its code at the end of S0 instead of B0, so the vref gates are on during sampling | logic_bench (1812 failed checks, runs J and K) |
 | tests/faults/bottom_plate_off.patch | the layout loop that drops the plate vias stops one row short | LVS of cap_dac in signoff/cap_dac.toml |
 
 ### Mismatch
@@ -266,15 +270,15 @@ Other targets:
 | `make linearity` | model_linearity on 300 draws a corner with a sine of 16,384 samples, about 30 minutes on 8 cores (Linearity above) |
 | `make datasheet` | writes doc/datasheet.md and its plots from the runs of `make signoff` and `make linearity`, running either first where its record in build/stamps/ is missing, and from the block benches at each corner. It installs matplotlib, which only this target uses. |
 
-CI takes longer than its 30-minute aim: run J took 49 min 47 s on 8 cores. The three adc_dc
-transients start first and end 25 to 29 minutes in (1429 to 1673 s each beside seven other runs,
-and about 25 s more for the block parameters and the model). The 303 model draws, 32 s each
-(median) on a full machine, are handed out beside them and end 36 minutes in. Only then does
+CI takes longer than its 30-minute aim: run K took 37 min 37 s on 8 cores. The three adc_dc
+transients start first and end 20 to 26 minutes in (1199 to 1520 s each beside seven other runs,
+and about 25 s more for the block parameters and the model). The 303 model draws, 26 s each
+(median) on a full machine, are handed out beside them and end 31 minutes in. Only then does
 signoff start the rows of signoff/adc.toml's own benches, because it runs them in the order of
-the rows, locked rows first, and the four dac_settling runs, about 12 minutes each since the bench
-judges all eight trials, end at 48 minutes. The planted faults take one more minute. The
-converter's tolerances (`reltol=1e-4 trtol=70` with `chgtol=1e-16`) were chosen against a fine
-reference, and no faster setting passed that comparison (design notes).
+the rows, locked rows first, and the four dac_settling runs (5 minutes each) end at 36 minutes.
+The planted faults take one more minute. The converter's tolerances (`reltol=1e-4 trtol=70` with
+`chgtol=1e-16`) were chosen against a fine reference, and no faster setting passed that
+comparison (design notes).
 
 ## Interface
 
