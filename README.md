@@ -56,7 +56,7 @@ commit given.
 | Model against transistors, comparator input at all 96 strobes, LSB at the input (own row strobe_difference) | at most 0.2 | 0.152 | 0.103 | 0.152 | model and extracted core | met | K |
 | The same at the strobes within 4 LSB of the input (own row strobe_difference_near) | at most 0.1 | 0.049 | 0.050 | 0.060 | model and extracted core | met | K |
 | Comparator offset sigma, 40 draws, mV (comparator_offset_sigma) | at most 2 at tt | 0.999 | 1.00 | 1.15 | extracted comparator | met | K, I |
-| Comparator offset sigma, stretch, mV (comparator_offset_sigma_stretch) | at most 1 at tt | 0.999 | 1.003 | 1.15 | extracted comparator | met at tt by 0.001 mV (stretch) | K, I |
+| Comparator offset sigma, stretch, mV (comparator_offset_sigma_stretch) | at most 1 at tt | 0.999 | 1.003 | 1.15 | extracted comparator | met at tt with 0.0007 mV to spare (stretch) | K, I |
 | Systematic offset at the input, no mismatch, LSB (own row offset_at_input) | at most 0.1 | 0.005 | 0.035 | 0.075 | extracted core | met | K |
 | Comparator decision, 1 mV after 200 mV of opposite history, ns (comparator_delay) | at most 5 at ss | 2.04 | 2.93 | | extracted core | met | K, G |
 | Input-dependent sampled error, 0.1 to 0.7 V, LSB (sampled_error) | at most 0.5 | 0.011 | 0.018 | 0.004 | extracted core | met | K |
