@@ -371,12 +371,15 @@ Comparator input bent at large residues
 Cubic bend slow in Icarus
    Evaluating the cubic at every decision made a 16,640-conversion ramp about 20 % slower. The
    model now samples the cubic at 1025 points when it reads its parameters and interpolates
-   between them, which costs about 6 % over a model without the bend.
+   between them, which costs about 6 % over a model without the bend (best of three hand runs of
+   the ramp through kompensation.model.convert, 6.36 s against 5.97 s, at commit 8cdd17a against
+   the model of cec5d29).
 
 Controller cells in the block-parameter deck
    With the twelve extracted kit cells that read comp placed in the block-parameter deck, as in
    the comparator benches, one draw's deck took 34.8 s against 21.4 s (``signoff sim
-   signoff/adc.toml model_linearity --corner tt --samples 0``). The deck now carries their 25.5 fF
+   signoff/adc.toml model_linearity --corner tt --samples 0`` on the sources of 0359b91, with and
+   without the cells). The deck now carries their 25.5 fF
    of input capacitance from the kit's typical Liberty as one capacitor, in place of the 2 fF
    that stood in for a single flip-flop input.
 
@@ -388,7 +391,18 @@ dac_settling three times slower with every trial judged
    within 0.001 LSB of the measured one at ss_1v71_m40C and 85 C. Each path now converts once and
    holds only its judged trials for four cycles, and the plates at the first cycle's fall, where a
    conversion strobes, are compared with those at the fourth, after the same history. The bench
-   is 68 cycles long.
+   is 68 cycles long, and its four runs took about 5 minutes each in ``bash .ci/run`` on a fresh
+   clone of 2aac64d, with the same figures as before within 0.002 LSB.
+
+B6 not settled after a large B7 decision at 85 C
+   With every trial judged, B6 on the input at 64.5 LSB, one cycle after B7 decided on +63.5 LSB,
+   reads 0.057 LSB against 0.05 at ss_1v71_m40C and 85 C (``bash .ci/run`` on a fresh clone of
+   2aac64d). With the B7 strobe switched off in a hand run of the bench at 3694e47 it reads 0.011
+   LSB, so the DAC has settled. The preamp's outputs are still 10 mV low in common mode at the B6
+   strobe, because the 1.2/4 um diode loads recover slowly from the latch's reset at the slow
+   corner and 85 C, and the recovery couples back through the input pair onto top more than onto
+   top_replica. No mend is in yet. The preamp is reworked with the offset trim, and the row
+   dac_settling_hot stands open until then.
 
 Build
 -----
