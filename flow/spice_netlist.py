@@ -236,7 +236,8 @@ def load_lines(module, namer, cell_pins, top):
     """Subcircuits of the controller's load on comp and of its top_en driver, for the benches.
 
     The comp load holds every cell that reads comp, with its other inputs on VGND. The driver is
-    the cell that drives top_en, with its inputs as the ports released and sample.
+    the cell that drives top_en, with its inputs as the ports released and strobe_hold, which
+    equals sample outside calibration.
     """
     comp, top_en = port_bit(module, "comp"), port_bit(module, "top_en")
     load, driver = [], []
@@ -268,15 +269,15 @@ def load_lines(module, namer, cell_pins, top):
                 else:
                     nodes.append(namer.node(connections[pin][0]))
             inputs = sorted(set(nodes) - {"top_en", "VPWR", "VGND"})
-            if inputs != ["released", "sample"]:
+            if inputs != ["released", "strobe_hold"]:
                 raise NetlistError(f"the top_en driver {name} ({kind}) reads {', '.join(inputs)}, "
-                                   "and the benches drive it from released and sample")
+                                   "and the benches drive it from released and strobe_hold")
             driver.append(f"X0 {' '.join(nodes)} {kind}")
     if not load or len(driver) != 1:
         raise NetlistError(f"found {len(load)} cells on comp and {len(driver)} drivers of top_en")
     return ([f"* cells of {top} that read comp", f".subckt {top}_comp_load comp VPWR VGND"] + load
             + [f".ends {top}_comp_load", "", f"* cell of {top} that drives top_en",
-               f".subckt {top}_top_en_driver released sample top_en VPWR VGND"] + driver
+               f".subckt {top}_top_en_driver released strobe_hold top_en VPWR VGND"] + driver
             + [f".ends {top}_top_en_driver", ""])
 
 

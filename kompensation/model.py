@@ -1,5 +1,6 @@
 """Runs of the real-number model in Icarus"""
 
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -10,6 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "sar_logic.sv", ROOT / "model" / "sar_adc_model.sv", ROOT / "model" / "model_run.sv"]
 TOP = "model_run"
 BITS = 8
+TRIM_BITS = 6
+TRIM_LINE = re.compile(r"^model run: calibrated in (\d+) steps, trim (-?\d+) \(sign ([01]), magnitude (\d+)\)$", re.M)
 
 
 class ModelError(RuntimeError):
@@ -35,6 +38,32 @@ def convert(image, parameters, volts, seed, noise, name="model", strobes=False):
     With strobes, also the comparator input of every decision after the warm-up conversion, as an
     array of (conversion, trial) in volts.
     """
+    codes, _ = run(image, parameters, volts, seed, noise, name, strobes, calibrate=False)
+    return codes
+
+
+def calibrate(image, parameters, volts, seed, noise, name="calibration"):
+    """Signed trim code that the controller finds after one reset release, then the codes of volts.
+
+    The input stays at volts[0] through the calibration and the warm-up conversion.
+    """
+    codes, output = run(image, parameters, volts, seed, noise, name, False, calibrate=True)
+    return read_trim(output), codes
+
+
+def read_trim(output):
+    """The signed trim code from a calibrated run's output, which must report it exactly once."""
+    found = TRIM_LINE.findall(output)
+    if len(found) != 1:
+        raise ModelError(f"the model reported {len(found)} calibrations, and one was expected")
+    steps, signed, sign, magnitude = (int(value) for value in found[0])
+    if magnitude >= 2**TRIM_BITS or signed != (-magnitude if sign else magnitude) or steps <= 0:
+        raise ModelError(f"the model reported an inconsistent trim: {found[0]}")
+    return signed
+
+
+def run(image, parameters, volts, seed, noise, name, strobes, calibrate):
+    """Codes of a model run and its output; see convert and calibrate."""
     image = Path(image).resolve()
     parameters = Path(parameters).resolve()
     folder = image.parent
@@ -50,7 +79,8 @@ def convert(image, parameters, volts, seed, noise, name="model", strobes=False):
 
     # Run and require the closing line
     command = ["vvp", "-n", str(image), f"+parameters={parameters}", f"+inputs={inputs}",
-               f"+codes={codes}", f"+seed={int(seed)}", f"+noise={int(bool(noise))}"]
+               f"+codes={codes}", f"+seed={int(seed)}", f"+noise={int(bool(noise))}",
+               f"+calibrate={int(bool(calibrate))}"]
     if strobes:
         command.append(f"+strobes={log}")
     result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
@@ -65,8 +95,8 @@ def convert(image, parameters, volts, seed, noise, name="model", strobes=False):
     if np.any(found != np.round(found)) or found.min() < 0 or found.max() > 2**BITS - 1:
         raise ModelError("the model wrote a code outside 0 to 255")
     if not strobes:
-        return found.astype(int)
-    return found.astype(int), read_strobes(log, volts.size)
+        return found.astype(int), result.stdout
+    return (found.astype(int), read_strobes(log, volts.size)), result.stdout
 
 
 def read_strobes(path, conversions):

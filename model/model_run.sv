@@ -6,6 +6,7 @@ module model_run;
 
     localparam real HALF_PERIOD = 1.0e9 / 30.0e6 / 2.0;
     localparam int  STALL_CYCLES = 20;
+    localparam int  CALIBRATION_CYCLES = 128;
 
     `include "sar_adc_model_dut.svh"
 
@@ -65,19 +66,42 @@ module model_run;
             end
         end
 
+    // Report the trim once calibration ends
+    // The controller's own calibrating flag marks the end, and the code is read at
+    // the next falling edge, after the rising edge that wrote it.
+    always @(negedge model.controller.calibrating)
+        if (running) begin
+            @(negedge clk);
+            if ($isunknown(trim))
+                $fatal(1, "model run: unknown trim %b after calibration", trim);
+            $display("model run: calibrated in %0d steps, trim %0d (sign %0d, magnitude %0d)",
+                     model.calibration_strobes, trim[6] ? -int'(trim[5:0]) : int'(trim[5:0]),
+                     trim[6], trim[5:0]);
+        end
+
     // Stop on a stalled controller
+    // Calibration holds ready low for up to 128 cycles before the first conversion.
     always begin
         #(2 * HALF_PERIOD * STALL_CYCLES);
-        if (running && readies == last_readies)
+        if (running && readies == last_readies && model.controller.calibrating !== 1'b1)
             $fatal(1, "model run: no ready for %0d cycles after %0d conversions",
                    STALL_CYCLES, readies);
         last_readies = readies;
+    end
+
+    // Bound the calibration
+    initial begin
+        wait (running);
+        #(2 * HALF_PERIOD * CALIBRATION_CYCLES);
+        if (model.controller.calibrating !== 1'b0)
+            $fatal(1, "model run: still calibrating %0d cycles after the reset release", CALIBRATION_CYCLES);
     end
 
     initial begin
         string parameter_path, input_path, code_path, strobe_path;
         integer seed;
         integer noise_flag;
+        integer calibrate_flag;
 
         // Take the arguments
         seed = 0;
@@ -91,6 +115,8 @@ module model_run;
             $fatal(1, "model run: +noise=0 or +noise=1 is missing");
         if (noise_flag == 1 && !$value$plusargs("seed=%d", seed))
             $fatal(1, "model run: +seed=N is missing");
+        if (!$value$plusargs("calibrate=%d", calibrate_flag) || (calibrate_flag != 0 && calibrate_flag != 1))
+            $fatal(1, "model run: +calibrate=0 or +calibrate=1 is missing");
 
         // Load the model and the inputs
         model.read_parameters(parameter_path);
@@ -109,8 +135,9 @@ module model_run;
         end
         $display("model run: converting %0d inputs", inputs.size());
 
-        // Reset, then convert with a warm-up conversion first
+        // Reset, calibrate where asked, then convert with a warm-up conversion first
         vin = inputs[0];
+        calibrate = calibrate_flag[0];
         #1 rst_n = 1'b0;
         repeat (2) @(posedge clk);
         @(negedge clk);

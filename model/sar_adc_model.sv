@@ -5,14 +5,17 @@
 module sar_adc_model (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       calibrate,
     input  real        vin,
     output logic       comp,
     output logic       sample,
     output logic       top_en,
+    output logic       strobe_hold,
     output logic [4:0] ref_en,
     output logic [4:0] gnd_en,
     output logic       sub_en,
     output logic [7:0] tap_en,
+    output logic [6:0] trim,
     output logic [7:0] data,
     output logic       ready
 );
@@ -21,7 +24,8 @@ module sar_adc_model (
     localparam real KELVIN = 273.15;
     localparam real CLOCK_PERIOD = 1.0 / 30.0e6;
     localparam int  NOISE_SCALE = 1000000;
-    localparam int  PARAMETER_COUNT = 55;
+    localparam int  PARAMETER_COUNT = 63;
+    localparam int  TRIM_BITS = 6;
     localparam int  BEND_POINTS = 8;
     localparam int  BEND_KNOTS = BEND_POINTS + 1;
     localparam int  BEND_TABLE = 1024;
@@ -37,6 +41,9 @@ module sar_adc_model (
     real switch_error[8];
     real error_slope[8];
     real droop;
+    real trim_weight[TRIM_BITS];
+    real release_error;
+    real release_slope;
     real bend_delta[BEND_POINTS];
     real bend_shift[BEND_POINTS];
     real bend_x[BEND_KNOTS];
@@ -56,7 +63,9 @@ module sar_adc_model (
         "droop",
         "bend_delta0", "bend_delta1", "bend_delta2", "bend_delta3",
         "bend_delta4", "bend_delta5", "bend_delta6", "bend_delta7",
-        "bend0", "bend1", "bend2", "bend3", "bend4", "bend5", "bend6", "bend7"
+        "bend0", "bend1", "bend2", "bend3", "bend4", "bend5", "bend6", "bend7",
+        "trim_weight0", "trim_weight1", "trim_weight2", "trim_weight3", "trim_weight4", "trim_weight5",
+        "release_error", "release_slope"
     };
     real values[PARAMETER_COUNT];
     int  lines_of[PARAMETER_COUNT];
@@ -77,7 +86,9 @@ module sar_adc_model (
     real  v_dac = 0.0;
     real  delta = 0.0;
     real  diff = 0.0;
+    real  trim_shift = 0.0;
     int   strobes = 0;
+    int   calibration_strobes = 0;
     int   strobe_file = 0;
     bit   loaded = 0;
     bit   noise_on = 0;
@@ -86,8 +97,8 @@ module sar_adc_model (
     initial comp = 1'b0;
 
     sar_logic controller (
-        .clk, .rst_n, .comp, .sample, .top_en, .ref_en, .gnd_en,
-        .sub_en, .tap_en, .data, .ready
+        .clk, .rst_n, .calibrate, .comp, .sample, .top_en, .strobe_hold, .ref_en, .gnd_en,
+        .sub_en, .tap_en, .trim, .data, .ready
     );
 
     // Track the input on the bottom plates
@@ -96,7 +107,8 @@ module sar_adc_model (
             v_tracked = vin;
 
     // Hold the sample at the release
-    // Both top plates take their kT/C noise here, once a conversion.
+    // Both top plates take their kT/C noise here, once a conversion and once a
+    // calibration step.
     always @(negedge top_en)
         if (sample === 1'b1) begin
             v_held = v_tracked;
@@ -106,11 +118,38 @@ module sar_adc_model (
         end
 
     // Strobe the comparator while clk is low
-    // It is never strobed while sample is 1, as in the converter, and comp is
-    // registered by sar_logic at the next rising edge.
+    // strobe_hold keeps it idle through sampling and across every release, as in
+    // the converter, and comp is registered by sar_logic at the next rising edge.
     always @(negedge clk)
-        if (rst_n === 1'b1 && sample === 1'b0)
-            decide();
+        if (rst_n === 1'b1 && strobe_hold === 1'b0) begin
+            if (sample === 1'b1)
+                decide_calibration();
+            else
+                decide();
+        end
+
+    // Offset that the trim adds at the comparator input
+    function automatic real trim_offset(logic [6:0] code);
+        real sum = 0.0;
+        if ($isunknown(code))
+            $fatal(1, "model: trim %b is unknown at a strobe", code);
+        for (int k = 0; k < TRIM_BITS; k++)
+            if (code[k])
+                sum += trim_weight[k];
+        return code[6] ? -sum : sum;
+    endfunction
+
+    // Decide a calibration step
+    // The bottom plates stay on the input, so the comparator sees both plates'
+    // fresh kT/C noise and the release's own error at this input.
+    task automatic decide_calibration();
+        if (!loaded)
+            $fatal(1, "model: strobe with no block parameters read");
+        calibration_strobes++;
+        trim_shift = trim_offset(trim);
+        diff = n_top - n_replica + release_error + release_slope * v_held - trim_shift;
+        comp = (diff + gaussian(noise) > offset);
+    endtask
 
     task automatic decide();
         int k;
@@ -125,10 +164,12 @@ module sar_adc_model (
         // Charge equation of trial k
         v_dac = (ref_charge[ref_en] + sub_charge[tap_en]) / c_array;
         delta = attenuation * (v_dac - v_held);
+        trim_shift = trim_offset(trim);
         diff = (1.0 - alpha) * delta + bend(delta)
                + n_top - n_replica
                + switch_error[k] + error_slope[k] * v_held
-               + droop * strobes * CLOCK_PERIOD;
+               + droop * strobes * CLOCK_PERIOD
+               - trim_shift;
 
         // Log the comparator input where asked
         if (strobe_file != 0)
@@ -349,6 +390,10 @@ module sar_adc_model (
             bend_shift[j] = value_of($sformatf("bend%0d", j));
         end
         tabulate_bends();
+        for (int k = 0; k < TRIM_BITS; k++)
+            trim_weight[k] = value_of($sformatf("trim_weight%0d", k));
+        release_error = value_of("release_error");
+        release_slope = value_of("release_slope");
 
         // Check the physical ranges
         if (!(vref > 0.0))
@@ -361,6 +406,9 @@ module sar_adc_model (
             $fatal(1, "model: alpha %g must be below 1", alpha);
         if (noise < 0.0)
             $fatal(1, "model: noise %g is negative", noise);
+        for (int k = 0; k < TRIM_BITS; k++)
+            if (!(trim_weight[k] > 0.0))
+                $fatal(1, "model: trim_weight%0d %g is not positive", k, trim_weight[k]);
         if (!(temp > -KELVIN))
             $fatal(1, "model: temp %g C is below absolute zero", temp);
 

@@ -5,10 +5,11 @@
 module sar_logic_reset_tb;
 
     localparam real HALF_PERIOD = 16.667;
-    localparam int  OUTPUT_BITS = 30;
+    localparam int  OUTPUT_BITS = 38;
     localparam int  CONVERSIONS = 4;
+    localparam int  CALIBRATION_CYCLES = 128;
 
-    // rst_n and comp start unknown
+    // rst_n, calibrate and comp start unknown
     `include "sar_logic_dut.svh"
 
     logic [OUTPUT_BITS-1:0] outputs;
@@ -17,7 +18,7 @@ module sar_logic_reset_tb;
     int unknown_before_reset = 0;
     bit checking = 0;
 
-    assign outputs = {sample, top_en, ref_en, gnd_en, sub_en, tap_en, data, ready};
+    assign outputs = {sample, top_en, strobe_hold, ref_en, gnd_en, sub_en, tap_en, trim, data, ready};
 
     // Test each bit on its own, because $isunknown on a wide concatenation
     // flagged known bits under Icarus 13.
@@ -62,8 +63,10 @@ module sar_logic_reset_tb;
 
         // Assert reset between edges
         // rst_n starts at x so that its fall to 0 is a negedge event.
+        // Calibrate after the release, so that the trim search runs as well
         @(posedge clk);
         #3 rst_n = 1'b0;
+        calibrate = 1'b1;
         #1 check_outputs("just after reset asserted");
         checking = 1;
         $display("reset asserted at %0t", $time);
@@ -80,8 +83,8 @@ module sar_logic_reset_tb;
         #2 rst_n = 1'b1;
         $display("reset released at %0t", $time);
 
-        // Convert with a known comp
-        repeat (CONVERSIONS * 10) begin
+        // Calibrate and convert with a known comp
+        repeat (CALIBRATION_CYCLES + CONVERSIONS * 10) begin
             @(negedge clk);
             #4 comp = pattern[trials % 16];
             trials++;
@@ -90,7 +93,8 @@ module sar_logic_reset_tb;
         #10 check_outputs("after the last conversion");
         checking = 0;
 
-        $display("%0d checks over %0d conversions, last code %b", checks, CONVERSIONS, data);
+        $display("%0d checks over a calibration and %0d conversions, trim %b, last code %b",
+                 checks, CONVERSIONS, trim, data);
         if (unknown_before_reset == 0)
             $display("warning: no unknown output before reset, so the test saw no X to clear");
         $display("unknown_outputs = %0d", $countones(unknown_seen));
@@ -100,7 +104,7 @@ module sar_logic_reset_tb;
 
     // Bound the run
     initial begin
-        #(2 * HALF_PERIOD * 10 * (CONVERSIONS + 4));
+        #(2 * HALF_PERIOD * (CALIBRATION_CYCLES + 10 * (CONVERSIONS + 4)));
         $fatal(1, "timeout");
     end
 

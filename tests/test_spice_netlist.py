@@ -108,14 +108,14 @@ def test_loads_of_comp_and_top_en(tmp_path):
     assert count == 3
     assert "X0 VGND comp VGND VGND VPWR VPWR open0_Y sky130_fd_sc_hd__nand2_1" in text
     assert "X1 comp VGND VGND VGND VGND VPWR VPWR open1_Q sky130_fd_sc_hd__dfrtn_1" in text
-    assert "X0 released sample VGND VGND VPWR VPWR top_en sky130_fd_sc_hd__nor2b_1" in text
+    assert "X0 released strobe_hold VGND VGND VPWR VPWR top_en sky130_fd_sc_hd__nor2b_1" in text
 
 
 def test_top_en_driver_on_other_nets_fails(tmp_path):
-    print("a top_en driver that reads a net other than released and sample must fail")
+    print("a top_en driver that reads a net other than released and strobe_hold must fail")
     design = json.loads((CASES / "load_netlist.json").read_text())
     design["modules"]["front"]["netnames"] = {}
     case = tmp_path / "renamed.json"
     case.write_text(json.dumps(design))
-    with pytest.raises(spice_netlist.NetlistError, match="released and sample"):
+    with pytest.raises(spice_netlist.NetlistError, match="released and strobe_hold"):
         spice_netlist.write_loads(case, "front", tmp_path / "loads.spice", spice_netlist.default_cell_spice())
