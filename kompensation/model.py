@@ -7,11 +7,16 @@ from pathlib import Path
 
 import numpy as np
 
+from . import block_parameters
+
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "sar_logic.sv", ROOT / "model" / "sar_adc_model.sv", ROOT / "model" / "model_run.sv"]
 TOP = "model_run"
 BITS = 8
 TRIM_BITS = 6
+CLOCK_PERIOD = 1 / 30e6
+# Trial whose trip defines the offset at the input, as in the front_end_offset bench
+OFFSET_TRIAL = 7
 TRIM_LINE = re.compile(r"^model run: calibrated in (\d+) steps, trim (-?\d+) \(sign ([01]), magnitude (\d+)\)$", re.M)
 
 
@@ -111,3 +116,27 @@ def read_strobes(path, conversions):
     if np.any(table[:, 0] != trials):
         raise ModelError("the strobe log's trials are not B7 to B0 in each conversion")
     return table[BITS:, 1].reshape(conversions, BITS)
+
+
+def trim_shift(parameters, trim):
+    """Offset in V that a signed trim code adds at the comparator input, from the trim weights."""
+    magnitude = abs(int(trim))
+    if magnitude >= 2**TRIM_BITS:
+        raise ModelError(f"trim {trim} lies outside +-{2**TRIM_BITS - 1}")
+    total = sum(parameters[f"trim_weight{bit}"] for bit in range(TRIM_BITS) if magnitude >> bit & 1)
+    return -total if trim < 0 else total
+
+
+def offset_at_input_lsb(parameters, trim, vin):
+    """Signed input shift of B7's trip with the trim applied, in LSB, noise off.
+
+    The comparator trips where its input equals its offset, so the residue at the trip is the
+    offset less B7's switch error, slope and one cycle of droop, plus the trim's shift. It is
+    referred to the input through a and 1 - alpha, as the front_end_offset bench refers its trip,
+    and the bend is left out because it is zero at zero residue.
+    """
+    trial = OFFSET_TRIAL
+    residue = (parameters["offset"] - parameters[f"error{trial}"] - parameters[f"slope{trial}"] * vin
+               - parameters["droop"] * (8 - trial) * CLOCK_PERIOD + trim_shift(parameters, trim))
+    return residue / block_parameters.lsb_at_comparator(parameters)
+

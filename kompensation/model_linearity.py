@@ -20,6 +20,8 @@ OVERDRIVE_LSB = 2
 SINE_SAMPLES = 4096
 SINE_SHARE = 1021 / 4096
 SINE_MARGIN_LSB = 2
+# Calibration runs at the centre of code 128, a still input at mid-scale
+CALIBRATION_CODE = 128
 
 
 def noise_lsb(parameters):
@@ -61,6 +63,18 @@ def sine(vref, samples):
     return vref / 2 + amplitude * np.sin(phase), cycles
 
 
+def still_input(vref):
+    """The still input that calibration runs at, in V."""
+    return (CALIBRATION_CODE + 0.5) * vref / CODES
+
+
+def calibrated_offset(image, path, parameters, seed, name="calibration", noise=True):
+    """Trim that the controller finds on the model, and B7's offset at the input after it."""
+    still = still_input(parameters["vref"])
+    trim, _ = model.calibrate(image, path, [still], seed, noise, name)
+    return trim, model.offset_at_input_lsb(parameters, trim, still)
+
+
 def main():
     folder, header, netlist = spice.environment()
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
@@ -88,7 +102,12 @@ def main():
         volts, cycles = sine(vref, samples)
         sine_codes = model.convert(image, folder / "parameters.txt", volts, 2 * seed + 2, True, "sine")
         sndr = linearity.sndr(sine_codes, cycles, BITS)
-    except (spice.SpiceError, block_parameters.ParameterError, model.ModelError, ValueError) as problem:
+
+        # Calibrate once from reset and refer the trip to the input
+        print(f"calibrating on a still input at the centre of code {CALIBRATION_CODE}, noise on")
+        trim, calibrated = calibrated_offset(image, folder / "parameters.txt", parameters, 2 * seed + 3)
+        untrimmed = model.offset_at_input_lsb(parameters, 0, still_input(vref))
+    except (spice.SpiceError, block_parameters.ParameterError, model.ModelError, KeyError, ValueError) as problem:
         print(f"error: {problem}")
         return 1
     elapsed = time.perf_counter() - started
@@ -99,6 +118,7 @@ def main():
               "noise_lsb": sigma, "noise_parts": parts, "parameters": parameters,
               "dnl": dnl.tolist(), "inl": inl.tolist(), "worst_dnl": worst_dnl, "worst_inl": worst_inl,
               "sndr_db": sndr, "sine_samples": samples, "sine_cycles": cycles,
+              "trim": trim, "calibrated_offset_lsb": calibrated, "untrimmed_offset_lsb": untrimmed,
               "characterisation_s": characterised - started, "draw_s": elapsed}
     (folder / "linearity.json").write_text(json.dumps(record))
     np.save(folder / "sine_codes.npy", sine_codes)
@@ -106,10 +126,12 @@ def main():
     print(f"worst DNL {worst_dnl:+.3f} LSB at the transition into code {int(np.argmax(np.abs(dnl))) + 1}")
     print(f"worst INL {worst_inl:+.3f} LSB at transition {int(np.argmax(np.abs(inl))) + 1}")
     print(f"SNDR over {samples} samples, {cycles} cycles")
+    print(f"trim {trim:+d}: B7 offset at the input {untrimmed:+.4f} LSB untrimmed, {calibrated:+.4f} LSB calibrated")
     print(f"draw took {elapsed:.1f} s")
     print(f"dnl_lsb = {abs(worst_dnl):.4f}")
     print(f"inl_lsb = {abs(worst_inl):.4f}")
     print(f"sndr_db = {sndr:.3f}")
+    print(f"calibrated_offset_lsb = {abs(calibrated):.4f}")
     return 0
 
 
