@@ -91,7 +91,9 @@ def run(image, parameters, volts, seed, noise, name, strobes, calibrate):
     result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "model run done" not in result.stdout:
-        raise ModelError(f"the model run {name} did not finish (vvp exit {result.returncode}), see {name}.log")
+        fatal = [line.strip() for line in (result.stdout + result.stderr).splitlines() if line.startswith("FATAL")]
+        reason = f": {fatal[0]}" if fatal else ""
+        raise ModelError(f"the model run {name} did not finish (vvp exit {result.returncode}){reason}, see {name}.log")
 
     # Read one code per input
     found = np.loadtxt(codes, dtype=float, ndmin=1)

@@ -38,6 +38,7 @@ module sar_logic (
     // no result until the first conversion ends.
     logic       calibrating;
     logic       calibrating_next;
+    logic       decision;
     logic       step_end;
     logic       trim_clk;
     logic [5:0] step;
@@ -131,6 +132,11 @@ module sar_logic (
             tap_en <= tap_next;
     end
 
+    // Buffer comp for the trim search
+    // The search reads comp in about ten gates, and the buffer keeps that load off
+    // the comparator's output, which the conversion's decision time is measured on.
+    buffer decision_buffer (.in(comp), .out(decision));
+
     // Count the calibration steps
     // Step 0 takes the sign at trim zero, steps 1 to 5 the magnitude from 32 down by
     // halves, steps 6 to 15 follow the comparator by one code a step, and steps 16
@@ -142,14 +148,14 @@ module sar_logic (
     assign last_step = step == 6'd62;
 
     // Count the votes
-    // votes is a two's complement count of comp, cleared at each move. It moves the
-    // trim up when it would pass +7 and down when it would pass -8, so the two
+    // votes is a two's complement count of comp, cleared at each move. The trim moves
+    // up on the vote that would take it past +7 and down on the vote past -8. The two
     // thresholds differ by one vote, which shifts the result by far less than a step.
     assign votes = {votes_high, data[1:0]};
     assign vote_carry[0] = 1'b1;
     for (genvar j = 0; j < 3; j++)
-        assign vote_carry[j + 1] = vote_carry[j] && (votes[j] == comp);
-    assign votes_full = vote_carry[3] && (votes[3] != comp);
+        assign vote_carry[j + 1] = vote_carry[j] && (votes[j] == decision);
+    assign votes_full = vote_carry[3] && (votes[3] != decision);
     assign votes_next = (fast || votes_full) ? 4'd0 : votes ^ vote_carry;
 
     // Step the trim magnitude
@@ -159,7 +165,7 @@ module sar_logic (
     // zero crossing going down, where the sign flips and the magnitude stays 0
     // for one step. In step 0 the same crossing sets the sign from trim zero.
     assign magnitude = trim[5:0];
-    assign raise = comp ^ trim[6];
+    assign raise = decision ^ trim[6];
     assign move = fast || votes_full;
     assign clear_to[0] = !magnitude[0];
     for (genvar j = 1; j < 6; j++)
@@ -231,6 +237,20 @@ module clock_gate (
             enable_held <= enable;
 
     assign gated_clk = clk && enable_held;
+`endif
+
+endmodule
+
+// Buffer
+module buffer (
+    input  logic in,
+    output logic out
+);
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__buf_1 kit (.A(in), .X(out));
+`else
+    assign out = in;
 `endif
 
 endmodule
