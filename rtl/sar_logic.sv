@@ -93,8 +93,9 @@ module sar_logic (
     assign strobe_hold = sample && !step_end;
 
     // Calibrate once after a reset release
-    // S0 with ready low is met only after reset, because every later S0 follows a
-    // conversion's ready.
+    // calibrate is read only in the first S0 after the release, the one S0 with
+    // ready low, because every later S0 follows a conversion's ready. The trim
+    // then holds until the next reset.
     assign calibrating_next = calibrating ? !(step_end && last_step)
                                           : calibrate && sample && !in_s1 && !ready;
 
