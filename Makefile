@@ -27,7 +27,7 @@ mkdir -p build/stamps; \
   printf 'command: %s\ncommit: %s\nstatus: %s\n' "$(1)" "$$(git describe --always --dirty --abbrev=7)" "$$status" > build/stamps/$(2).txt
 endef
 
-.PHONY: all netlists drawings logic typ corners mismatch crossings test pytest signoff layout linearity datasheet clean
+.PHONY: all netlists drawings logic typ calibrated corners mismatch crossings test pytest signoff layout linearity datasheet clean
 
 all: netlists logic drawings
 
@@ -62,8 +62,16 @@ build/sar_logic.spice: rtl/sar_logic.sv flow/synth.tcl flow/spice_netlist.py $(C
 # Typical conversion
 typ: all
 	@status=0; $(SIGNOFF) sim $(CONFIG) adc_dc --corner tt || status=$$?; \
-	  grep -E '^\||^(code_error_lsb|power_uw|code_difference_lsb|strobe_difference_lsb|strobe_difference_near_lsb) = ' \
+	  grep -E '^\||^(trim_code|code_error_lsb|power_uw|code_difference_lsb|strobe_difference_lsb|strobe_difference_near_lsb) = ' \
 	    build/signoff/adc.sim.adc_dc/spec/adc_dc/tt/command.log || true; exit $$status
+
+# Typical conversion after the controller's own calibration
+calibrated: all
+	@status=0; $(SIGNOFF) sim $(CONFIG) adc_dc --corner tt --at calibrate=1 --out build/calibrated || status=$$?; \
+	  grep -E '^\||^(trim_code|code_error_lsb|power_uw|code_difference_lsb|strobe_difference_lsb|strobe_difference_near_lsb) = ' \
+	    build/calibrated/spec/adc_dc/tt_calibrate_1/command.log || true; \
+	  $(call stamp,make calibrated,calibrated); \
+	  exit $$status
 
 # Every corner, no mismatch
 corners: all
@@ -77,6 +85,7 @@ mismatch: all
 	@status=0; \
 	  $(SIGNOFF) sim $(CONFIG) adc_dc --corner $(CORNERS) --samples 10 --out build/mismatch/adc_dc || status=1; \
 	  $(SIGNOFF) sim $(CONFIG) comparator_offset --corner $(SLOW),$(FAST) --samples 40 --out build/mismatch/comparator_offset || status=1; \
+	  $(SIGNOFF) sim $(CONFIG) comparator_offset --corner tt --samples 200 --out build/mismatch/comparator_offset_tt || status=1; \
 	  exit $$status
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI

@@ -4,6 +4,12 @@
 
 .param tclk={1/30e6}
 
+* calibration ahead of the first conversion
+* With calibrate at 1 the controller spends 126 cycles on 63 calibration steps after the reset
+* release, so the inputs and the end of the run move by that much.
+.param lead={calibrate*126*tclk}
+.csparam stop={4.4u+lead}
+
 * supplies and references
 vdd vdd 0 {vdd}
 vref vref_source 0 {vref}
@@ -47,11 +53,15 @@ vin vin_source 0 pwl(
 + {103*tclk} {63.5*vref/256}
 + {103*tclk+0.5n} {100.5*vref/256}
 + {113*tclk} {100.5*vref/256}
-+ {113*tclk+0.5n} {64.5*vref/256})
++ {113*tclk+0.5n} {64.5*vref/256}) td={lead}
 rin vin_source vin 1k
 
+* calibration request, held for the whole run
+vcalibrate calibrate_source 0 {calibrate*vdd}
+rcalibrate calibrate_source calibrate 50
+
 * converter
-xadc vin vref vcm clk rst_n ibias d7 d6 d5 d4 d3 d2 d1 d0 ready vdd 0 sar_adc
+xadc vin vref vcm clk rst_n calibrate ibias d7 d6 d5 d4 d3 d2 d1 d0 ready vdd 0 sar_adc
 
 * output loads, the column's read-out register
 * The loads run from their own supply, so that their power stays out of the converter's.
@@ -76,10 +86,12 @@ xloadr ready 0 0 vdd_load vdd_load loadr sky130_fd_sc_hd__inv_1
 
 .control
 save v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(ready) v(vin_source)
-+ v(vdd) i(vdd) v(vref_source) i(vref) v(vcm_source) i(vcm) v(clk_source) i(vclk) v(rst_source) i(vrst) v(ibias)
++ v(vdd) i(vdd) v(vref_source) i(vref) v(vcm_source) i(vcm) v(clk_source) i(vclk) v(rst_source) i(vrst) v(calibrate_source) i(vcalibrate) v(ibias)
 + v(xadc.top) v(xadc.top_replica) v(xadc.strobe)
-tran 1n 4.4u
++ v(xadc.trim6) v(xadc.trim5) v(xadc.trim4) v(xadc.trim3) v(xadc.trim2) v(xadc.trim1) v(xadc.trim0)
+tran 1n $&stop
 write adc_dc.raw v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(ready) v(vin_source)
-+ v(vdd) i(vdd) v(vref_source) i(vref) v(vcm_source) i(vcm) v(clk_source) i(vclk) v(rst_source) i(vrst)
++ v(vdd) i(vdd) v(vref_source) i(vref) v(vcm_source) i(vcm) v(clk_source) i(vclk) v(rst_source) i(vrst) v(calibrate_source) i(vcalibrate)
 + v(xadc.top) v(xadc.top_replica) v(xadc.strobe)
++ v(xadc.trim6) v(xadc.trim5) v(xadc.trim4) v(xadc.trim3) v(xadc.trim2) v(xadc.trim1) v(xadc.trim0)
 .endc

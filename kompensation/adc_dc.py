@@ -15,7 +15,8 @@ NETLIST_INCLUDE = ".include ../netlist/sar_adc.spice"
 
 DATA = [f"v(d{bit})" for bit in range(7, -1, -1)]
 SOURCES = [("v(vdd)", "i(vdd)"), ("v(vref_source)", "i(vref)"), ("v(vcm_source)", "i(vcm)"),
-           ("v(clk_source)", "i(vclk)"), ("v(rst_source)", "i(vrst)")]
+           ("v(clk_source)", "i(vclk)"), ("v(rst_source)", "i(vrst)"), ("v(calibrate_source)", "i(vcalibrate)")]
+TRIM = [f"v(xadc.trim{bit})" for bit in range(6, -1, -1)]
 PLATES = ("v(xadc.top)", "v(xadc.top_replica)")
 STROBE = "v(xadc.strobe)"
 CONVERSIONS = 12
@@ -29,13 +30,38 @@ READ_AHEAD = 0.25e-9
 NEAR_LSB = 4
 
 
-def transistor_deck(header, netlist):
-    """The adc_dc deck with the corner's header and cells in front of it."""
+def transistor_deck(header, netlist, calibrate=False):
+    """The adc_dc deck with the corner's header, cells and mode in front of it."""
     lines = DECK.read_text().splitlines()
     if NETLIST_INCLUDE not in lines:
         raise spice.SpiceError(f"{DECK.name} no longer holds the line '{NETLIST_INCLUDE}'")
     body = [f".include {ROOT / 'netlist' / 'sar_adc.spice'}" if line == NETLIST_INCLUDE else line for line in lines[1:]]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, ""])
+    mode = f".param calibrate={int(calibrate)}"
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", mode, *body, ""])
+
+
+def calibrate_mode():
+    """True where the run asks for the calibrated mode (parameter calibrate = 1), False by default."""
+    value = os.environ.get("SIGNOFF_CALIBRATE", "0").strip()
+    try:
+        level = float(value)
+    except ValueError:
+        level = None
+    if level not in (0.0, 1.0):
+        raise ValueError(f"the parameter calibrate is {value!r}, and 0 or 1 was expected")
+    return level == 1.0
+
+
+def trim_code(plot, vdd):
+    """The signed trim code that the controller holds at the end of the run."""
+    levels = []
+    for name in TRIM:
+        level = float(plot[name][-1])
+        if min(abs(level), abs(level - vdd)) > 0.1 * vdd:
+            raise codes.WaveformError(f"{name} ends at {level:.3f} V, neither low nor high")
+        levels.append(int(level > vdd / 2))
+    magnitude = int("".join(str(level) for level in levels[1:]), 2)
+    return -magnitude if levels[0] else magnitude
 
 
 def evaluate(plot, vdd, vref):
@@ -111,13 +137,18 @@ def main():
     vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
     try:
         # Convert on transistors
-        print("running the twelve DC inputs on the converter, extracted core", flush=True)
+        calibrate = calibrate_mode()
+        mode = "calibrated after the reset release" if calibrate else "untrimmed"
+        print(f"running the twelve DC inputs on the converter, extracted core, {mode}", flush=True)
         start = time.perf_counter()
-        spice.run(transistor_deck(header, netlist), folder, "adc_dc")
+        spice.run(transistor_deck(header, netlist, calibrate), folder, "adc_dc")
         plot = raw.read_one(folder / "adc_dc.raw")
         rows, error, power, shares = evaluate(plot, vdd, vref)
         plates = plates_at_strobes(plot, vdd)
+        trim = trim_code(plot, vdd)
         print(f"transistor run took {time.perf_counter() - start:.0f} s", flush=True)
+        if not calibrate and trim != 0:
+            raise codes.WaveformError(f"the trim ends at code {trim} with calibrate at 0")
 
         # Characterise the blocks at the same corner
         print("characterising the blocks for the model", flush=True)
@@ -126,11 +157,14 @@ def main():
         print(f"characterisation took {time.perf_counter() - start:.1f} s", flush=True)
 
         # Convert the same inputs on the model, noise off as in the transient
-        print("running the same inputs on the model, noise off", flush=True)
+        # A calibrated model run calibrates on the first input, where the transient holds 0.5 LSB,
+        # so the two trims can differ by the release's slope over that span.
+        print(f"running the same inputs on the model, noise off, {mode}", flush=True)
         image = model.compile_model(folder)
         volts = np.array([row[0] for row in rows])
-        found, modelled = model.convert(image, folder / "parameters.txt", volts, 1, noise=False,
-                                        name="agreement", strobes=True)
+        (found, modelled), output = model.run(image, folder / "parameters.txt", volts, 1, False, "agreement",
+                                              strobes=True, calibrate=calibrate)
+        model_trim = model.read_trim(output) if calibrate else 0
     except (spice.SpiceError, raw.RawFileError, codes.WaveformError, block_parameters.ParameterError,
             model.ModelError, KeyError, ValueError) as problem:
         print(f"error: {problem}")
@@ -155,6 +189,8 @@ def main():
     print("|---|---|")
     for source, share in shares.items():
         print(f"| {source} | {share:.3f} |")
+    print(f"trim_code = {trim}")
+    print(f"model_trim_code = {model_trim}")
     print(f"code_error_lsb = {error}")
     print(f"power_uw = {power:.3f}")
     print(f"code_difference_lsb = {code_difference:.0f}")

@@ -2,7 +2,7 @@
 
 .include ../build/sar_logic.spice
 
-.subckt sar_adc vin vref vcm clk rst_n ibias
+.subckt sar_adc vin vref vcm clk rst_n calibrate ibias
 + data[7] data[6] data[5] data[4] data[3] data[2] data[1] data[0] ready vdd vss
 
 * clock buffer
@@ -12,26 +12,29 @@ xclkbuf clk vss vss vdd vdd clk_buf sky130_fd_sc_hd__clkbuf_4
 * capacitor DAC
 xdac top top_replica vin vref vcm sub sample top_en
 + ref_en[4] ref_en[3] ref_en[2] ref_en[1] ref_en[0]
-+ gnd_en[4] gnd_en[3] gnd_en[2] gnd_en[1] gnd_en[0] sub_en vdd vss cap_dac
++ gnd_en[4] gnd_en[3] gnd_en[2] gnd_en[1] gnd_en[0] sub_en
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss cap_dac
 
 * resistor sub-DAC
 xrdac vref tap_en[7] tap_en[6] tap_en[5] tap_en[4] tap_en[3] tap_en[2] tap_en[1] tap_en[0]
 + sub vdd vss rdac
 
 * comparator strobe, held in reset while sampling
-* The latch stays idle across the edge that releases the top plate, so no kickback of random sign
-* lands on the node being sampled.
-xstrobe clk_buf sample vss vss vdd vdd strobe sky130_fd_sc_hd__or2_1
+* The latch stays idle across every edge that releases the top plate, so no kickback of random sign
+* lands on the node being sampled. strobe_hold equals sample except in the strobe cycle of each
+* calibration step.
+xstrobe clk_buf strobe_hold vss vss vdd vdd strobe sky130_fd_sc_hd__or2_1
 
 * comparator and bias
 xcmp top top_replica strobe vbn comp vdd vss comparator
 xbias ibias vbn vdd vss bias
 
 * SAR controller
-xlogic clk_buf rst_n comp sample top_en
+xlogic clk_buf rst_n calibrate comp sample top_en strobe_hold
 + ref_en[4] ref_en[3] ref_en[2] ref_en[1] ref_en[0]
 + gnd_en[4] gnd_en[3] gnd_en[2] gnd_en[1] gnd_en[0] sub_en
 + tap_en[7] tap_en[6] tap_en[5] tap_en[4] tap_en[3] tap_en[2] tap_en[1] tap_en[0]
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + data[7] data[6] data[5] data[4] data[3] data[2] data[1] data[0] ready vdd vss sar_logic
 
 * estimated wire loads between blocks
@@ -45,6 +48,7 @@ cw_comp comp vss 2f
 cw_vbn vbn vss 2f
 cw_clk clk_buf vss 15f
 cw_sample sample vss 6f
+cw_strobe_hold strobe_hold vss 6f
 cw_top_en top_en vss 4f
 cw_ref4 ref_en[4] vss 6f
 cw_ref3 ref_en[3] vss 5f
@@ -65,4 +69,12 @@ cw_tap3 tap_en[3] vss 3f
 cw_tap2 tap_en[2] vss 3f
 cw_tap1 tap_en[1] vss 3f
 cw_tap0 tap_en[0] vss 3f
+cw_trim6 trim6 vss 3f
+cw_trim5 trim5 vss 3f
+cw_trim4 trim4 vss 3f
+cw_trim3 trim3 vss 3f
+cw_trim2 trim2 vss 3f
+cw_trim1 trim1 vss 3f
+cw_trim0 trim0 vss 3f
+cw_calibrate calibrate vss 2f
 .ends sar_adc

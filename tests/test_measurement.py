@@ -323,9 +323,10 @@ def test_adc_dc_evaluation_on_synthetic_run(tmp_path):
     read_back[5] += 1
     names, data = waveforms.converter(read_back)
     supplies = [np.full_like(time, 1.8), np.full_like(time, -10e-6), np.full_like(time, 0.8), np.full_like(time, -2e-6)]
-    quiet = [np.zeros_like(time)] * 6
+    quiet = [np.zeros_like(time)] * 8
     names = names + ["v(vin_source)", "v(vdd)", "i(vdd)", "v(vref_source)", "i(vref)",
-                     "v(vcm_source)", "i(vcm)", "v(clk_source)", "i(vclk)", "v(rst_source)", "i(vrst)"]
+                     "v(vcm_source)", "i(vcm)", "v(clk_source)", "i(vclk)", "v(rst_source)", "i(vrst)",
+                     "v(calibrate_source)", "i(vcalibrate)"]
     raw.write(tmp_path / "adc_dc.raw", names, np.column_stack([data, vin, *supplies, *quiet]))
     rows, error, power, shares = adc_dc.evaluate(raw.read_one(tmp_path / "adc_dc.raw"), 1.8, 0.8)
     assert [row[2] for row in rows] == wanted[1:]
@@ -333,6 +334,39 @@ def test_adc_dc_evaluation_on_synthetic_run(tmp_path):
     assert power == pytest.approx(1.8 * 10 + 0.8 * 2, rel=1e-6)
     assert shares["vdd"] == pytest.approx(18, rel=1e-6) and shares["vref_source"] == pytest.approx(1.6, rel=1e-6)
     assert shares["vcm_source"] == 0
+
+
+# Trim code at the end of a run
+
+def trim_plot(levels):
+    """A two-point plot whose trim lines, sign first, end at the given levels in volts."""
+    names = ["time"] + adc_dc.TRIM
+    return raw.Plot("synthetic", "tran", names, np.array([[0.0] + [0.0] * 7, [1e-6] + list(levels)]))
+
+
+def test_trim_code_reads_sign_and_magnitude():
+    print("trim codes of both signs")
+    high, low = waveforms.VDD, 0.0
+    assert adc_dc.trim_code(trim_plot([low, high, low, low, low, low, high]), waveforms.VDD) == 33
+    assert adc_dc.trim_code(trim_plot([high, low, low, low, low, high, low]), waveforms.VDD) == -2
+    assert adc_dc.trim_code(trim_plot([high] + [low] * 6), waveforms.VDD) == 0
+
+
+def test_trim_line_between_levels_fails():
+    print("a trim line stuck half way")
+    with pytest.raises(codes.WaveformError, match="neither low nor high"):
+        adc_dc.trim_code(trim_plot([0.0, 0.9, 0.0, 0.0, 0.0, 0.0, 0.0]), waveforms.VDD)
+
+
+def test_calibrate_parameter_is_checked(monkeypatch):
+    print("the calibrate parameter")
+    monkeypatch.delenv("SIGNOFF_CALIBRATE", raising=False)
+    assert adc_dc.calibrate_mode() is False
+    monkeypatch.setenv("SIGNOFF_CALIBRATE", "1")
+    assert adc_dc.calibrate_mode() is True
+    monkeypatch.setenv("SIGNOFF_CALIBRATE", "0.5")
+    with pytest.raises(ValueError, match="0 or 1"):
+        adc_dc.calibrate_mode()
 
 
 # Plates at the strobes
