@@ -69,7 +69,7 @@ typ: all
 calibrated: all
 	@status=0; $(SIGNOFF) sim $(CONFIG) adc_dc --corner tt --at calibrate=1 --out build/calibrated || status=$$?; \
 	  grep -E '^\||^(trim_code|code_error_lsb|power_uw|code_difference_lsb|strobe_difference_lsb|strobe_difference_near_lsb) = ' \
-	    build/calibrated/spec/adc_dc/tt_calibrate_1/command.log || true; \
+	    build/calibrated/spec/adc_dc/tt_calibrate_*/command.log || true; \
 	  $(call stamp,make calibrated,calibrated); \
 	  exit $$status
 

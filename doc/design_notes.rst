@@ -189,6 +189,36 @@ Constant selects in always_comb
    block and made the block sensitive to the whole vector. The next tap and the trial chain of
    the controller are now continuous assignments, which compile without a message.
 
+top_en could not rise again while sample stayed high
+   With ``top_en = sample & !released`` the top plates could not be restored between two
+   calibration steps, because sample stays 1 through the calibration. top_en is now
+   ``strobe_hold & !released``, which equals the old enable in conversion.
+
+A calibration step started bit trial B7
+   in_s1 keeps toggling through the calibration, and its first version started B7 from the
+   step's release cycle, which set ref_en[4] while sample was 1 (a DR-1 breach).
+   The trial start is now masked while calibrating.
+
+One-code tracking left too much spread
+   A search that moved the trim one code at every decision ended about 1.3 codes from the balance
+   point, which put too many draws above 0.1 LSB at the fast corner's decision noise. The fine
+   stage now moves one code only after eight net votes (nine downwards).
+
+Coarse search errors outran the vote stage
+   At 0.116 LSB of decision noise the halving search left up to 8 codes of error (99.9th
+   percentile of a seeded study), and eight votes a code were too slow to walk it back in the
+   remaining steps. Ten one-code steps now follow the halving search before the vote stage.
+
+The model's stall check fired during calibration
+   The model run stops when ready has not risen for too long, and the 126 calibration cycles have
+   no ready. The check is skipped while calibrating, and the calibration has its own 128-cycle
+   bound.
+
+The trim search loaded comp with nine more gates
+   The calibration logic read comp in nine places, which would have added their gate load to the
+   comparator's output. The search reads comp through one buf_1, so comp still drives the twelve
+   conversion gates and that buffer.
+
 Whole converter
 ---------------
 
