@@ -32,7 +32,7 @@ xbias ibias vbn vdd 0 bias
 * DAC and sub-DAC
 xdac top top_replica vin vref vcm sub sample top_en
 + ref_en4 ref_en3 ref_en2 ref_en1 ref_en0
-+ gnd_en4 gnd_en3 gnd_en2 gnd_en1 gnd_en0 sub_en vdd 0 cap_dac
++ gnd_en4 gnd_en3 gnd_en2 gnd_en1 gnd_en0 sub_en 0 0 0 0 0 0 0 vdd 0 cap_dac
 xrdac vref tap_en7 tap_en6 tap_en5 tap_en4 tap_en3 tap_en2 tap_en1 tap_en0 sub vdd 0 rdac
 
 * supplies, references and bias current

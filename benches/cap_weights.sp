@@ -32,16 +32,16 @@ rprobereplica probereplica_source probereplica 1k
 
 * one group on vref, the others on vss, top plate floating
 *        top   replica  vin vref vcm sub      sample top_en ref_en[4:0]              gnd_en[4:0]              sub_en vdd vss
-xgroup4  top4  replica4 vin vref vcm subquiet low    low    high low  low  low  low  low  high high high high high   vdd    0 cap_dac
-xgroup3  top3  replica3 vin vref vcm subquiet low    low    low  high low  low  low  high low  high high high high   vdd    0 cap_dac
-xgroup2  top2  replica2 vin vref vcm subquiet low    low    low  low  high low  low  high high low  high high high   vdd    0 cap_dac
-xgroup1  top1  replica1 vin vref vcm subquiet low    low    low  low  low  high low  high high high low  high high   vdd    0 cap_dac
-xgroup0  top0  replica0 vin vref vcm subquiet low    low    low  low  low  low  high high high high high low  high   vdd    0 cap_dac
-xgroupS  topS  replicaS vin vref vcm subdrive low    low    low  low  low  low  low  high high high high high high   vdd    0 cap_dac
+xgroup4  top4  replica4 vin vref vcm subquiet low    low    high low  low  low  low  low  high high high high high   low low low low low low low vdd 0 cap_dac
+xgroup3  top3  replica3 vin vref vcm subquiet low    low    low  high low  low  low  high low  high high high high   low low low low low low low vdd 0 cap_dac
+xgroup2  top2  replica2 vin vref vcm subquiet low    low    low  low  high low  low  high high low  high high high   low low low low low low low vdd 0 cap_dac
+xgroup1  top1  replica1 vin vref vcm subquiet low    low    low  low  low  high low  high high high low  high high   low low low low low low low vdd 0 cap_dac
+xgroup0  top0  replica0 vin vref vcm subquiet low    low    low  low  low  low  high high high high high low  high   low low low low low low low vdd 0 cap_dac
+xgroupS  topS  replicaS vin vref vcm subdrive low    low    low  low  low  low  low  high high high high high high   low low low low low low low vdd 0 cap_dac
 
 * every bottom plate on vss or the quiet sub tap, one plate driven
-xplate   probetop replicaT     vin vref vcm subquiet low low low low low low low high high high high high high vdd 0 cap_dac
-xreplica topR     probereplica vin vref vcm subquiet low low low low low low low high high high high high high vdd 0 cap_dac
+xplate   probetop replicaT     vin vref vcm subquiet low low low low low low low high high high high high high low low low low low low low vdd 0 cap_dac
+xreplica topR     probereplica vin vref vcm subquiet low low low low low low low high high high high high high low low low low low low low vdd 0 cap_dac
 
 .control
 ac lin 1 100k 100k

@@ -50,7 +50,7 @@ xbuf_trial trial_source 0 0 vdd vdd trial sky130_fd_sc_hd__buf_2
 * every bottom plate from the input to the stepped level, the sub-DAC unit too
 xdut top top_replica vin step vcm step sample top_en
 + trial trial trial trial trial
-+ 0 0 0 0 0 trial vdd 0 cap_dac
++ 0 0 0 0 0 trial 0 0 0 0 0 0 0 vdd 0 cap_dac
 
 * comparator with its strobe gate, bias and the controller's load
 xstrobe clk sample 0 0 vdd vdd strobe sky130_fd_sc_hd__or2_1

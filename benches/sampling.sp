@@ -248,7 +248,7 @@ xbuf_tap_off 0 0 0 vdd vdd tap_off sky130_fd_sc_hd__buf_2
 * DAC, sub-DAC, comparator with its strobe gate, bias and the controller's load
 xdut top top_replica vin vref vcm sub sample top_en
 + ref_en4 ref_en_rest ref_en2 ref_en_rest ref_en_rest
-+ gnd_en4 gnd_en_rest gnd_en2 gnd_en_rest gnd_en_rest sub_en vdd 0 cap_dac
++ gnd_en4 gnd_en_rest gnd_en2 gnd_en_rest gnd_en_rest sub_en 0 0 0 0 0 0 0 vdd 0 cap_dac
 xrdac vref tap_off tap_off tap_off tap_off tap_off tap_off tap_off tap_on sub vdd 0 rdac
 xbias ibias vbn vdd 0 bias
 xstrobe clk sample 0 0 vdd vdd strobe sky130_fd_sc_hd__or2_1

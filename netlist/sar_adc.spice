@@ -12,7 +12,7 @@ xclkbuf clk vss vss vdd vdd clk_buf sky130_fd_sc_hd__clkbuf_4
 * capacitor DAC
 xdac top top_replica vin vref vcm sub sample top_en
 + ref_en[4] ref_en[3] ref_en[2] ref_en[1] ref_en[0]
-+ gnd_en[4] gnd_en[3] gnd_en[2] gnd_en[1] gnd_en[0] sub_en vdd vss cap_dac
++ gnd_en[4] gnd_en[3] gnd_en[2] gnd_en[1] gnd_en[0] sub_en vss vss vss vss vss vss vss vdd vss cap_dac
 
 * resistor sub-DAC
 xrdac vref tap_en[7] tap_en[6] tap_en[5] tap_en[4] tap_en[3] tap_en[2] tap_en[1] tap_en[0]
