@@ -32,7 +32,7 @@ xbias ibias vbn vdd 0 bias
 * DAC and sub-DAC
 xdac top top_replica vin vref vcm sub sample top_en
 + ref_en4 ref_en3 ref_en2 ref_en1 ref_en0
-+ gnd_en4 gnd_en3 gnd_en2 gnd_en1 gnd_en0 sub_en 0 0 0 0 0 0 0 vdd 0 cap_dac
++ gnd_en4 gnd_en3 gnd_en2 gnd_en1 gnd_en0 sub_en trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 cap_dac
 xrdac vref tap_en7 tap_en6 tap_en5 tap_en4 tap_en3 tap_en2 tap_en1 tap_en0 sub vdd 0 rdac
 
 * supplies, references and bias current
@@ -200,6 +200,13 @@ ven_tap0 tap0_source 0 dc {vdd} pwl(0 {vdd}
 + {tedge+11*tclk+tq-0.25n} {vdd} {tedge+11*tclk+tq+0.25n} 0
 + {tedge+19*tclk+tq-0.25n} 0 {tedge+19*tclk+tq+0.25n} {vdd})
 ven_tap1 tap1_source 0 dc 0
+ven_trim6 trim6_source 0 dc 0
+ven_trim5 trim5_source 0 dc 0
+ven_trim4 trim4_source 0 dc 0
+ven_trim3 trim3_source 0 dc 0
+ven_trim2 trim2_source 0 dc 0
+ven_trim1 trim1_source 0 dc 0
+ven_trim0 trim0_source 0 dc 0
 ven_tap2 tap2_source 0 dc 0 pwl(0 0
 + {tedge+11*tclk+tq-0.25n} 0 {tedge+11*tclk+tq+0.25n} {vdd}
 + {tedge+19*tclk+tq-0.25n} {vdd} {tedge+19*tclk+tq+0.25n} 0)
@@ -233,6 +240,13 @@ rtap4 tap4_source tap_en4 2k
 rtap5 tap5_source tap_en5 2k
 rtap6 tap6_source tap_en6 2k
 rtap7 tap7_source tap_en7 2k
+rtrim6 trim6_source trim6 2k
+rtrim5 trim5_source trim5 2k
+rtrim4 trim4_source trim4 2k
+rtrim3 trim3_source trim3 2k
+rtrim2 trim2_source trim2 2k
+rtrim1 trim1_source trim1 2k
+rtrim0 trim0_source trim0 2k
 
 * operating-point hints and solver
 * KLU serves this circuit. The comparator alone runs .noise, which KLU breaks, so it keeps the
@@ -248,6 +262,8 @@ set numdgt=10
 setplot const
 let taps = vector(8)
 let shares = vector(6)
+let trim_weights = vector(6)
+let release_strobes = vector(2)
 let strobes_low = vector(8)
 let strobes_high = vector(8)
 let bend_plates = vector(8)
@@ -347,11 +363,22 @@ ac lin 1 100k 100k
 let share = real(v(top) / v(sub))
 let shares[5] = share
 echo "sub-DAC unit: share $&share"
+alter ven_tap7 dc = 0
+alter ven_tap0 dc = $&vdd_level
+
+* step each trim bit alone, sign 0, and read how far top_replica moves against the top plate
+* With top_en low the delayed enable holds the bit's driver on, so its bottom plate follows vref.
+foreach bit 5 4 3 2 1 0
+  alter ven_trim$bit dc = $&vdd_level
+  ac lin 1 100k 100k
+  let share = real((v(top_replica) - v(top)) / v(vref)) * vref_level
+  let trim_weights[$bit] = share
+  echo "trim bit $bit: $&share V"
+  alter ven_trim$bit dc = 0
+end
 alter @vref[acmag] = 0
 
 * restore the sampling state, where every pwl source starts
-alter ven_tap7 dc = 0
-alter ven_tap0 dc = $&vdd_level
 alter ven_sub_en dc = 0
 alter ven_sample dc = $&vdd_level
 alter ven_top_en dc = $&vdd_level
@@ -449,6 +476,46 @@ while step < 11
 end
 let offset = (low + high) / 2
 
+* build the front end again for two calibration releases, one at each input
+* The comparator, the bias and the DAC come first, in the deck's order, so they draw the same
+* mismatch. Each release keeps the bottom plates on the input, and the plates are read just before
+* the strobe one cycle later, as in a calibration step. The second input is sampled for 2.1 cycles.
+circbyline * calibration releases
+circbyline .include $header
+circbyline .include $netlist
+circbyline xcmp top top_replica clk vbn comp vdd 0 comparator
+circbyline xbias ibias vbn vdd 0 bias
+circbyline xdac top top_replica vin vref vcm sub vdd top_en 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 cap_dac
+circbyline xrdac vref vdd 0 0 0 0 0 0 0 sub vdd 0 rdac
+circbyline vdd vdd 0 {vdd}
+circbyline vref vref_source 0 {vref}
+circbyline rref vref_source vref 50
+circbyline vcm vcm_source 0 {vcm}
+circbyline rcm vcm_source vcm 50
+circbyline ibias vdd ibias 5u
+circbyline vin vin_source 0 pwl(0 $&vin_low 61n $&vin_low 61.5n $&vin_high)
+circbyline rin vin_source vin 1k
+circbyline vclk clk_source 0 pwl(0 {vdd} 43.5n {vdd} 44n 0 59.5n 0 60n {vdd} 163.5n {vdd} 164n 0 170n 0)
+circbyline rclk clk_source clk 50
+circbyline ven_top_en top_en_source 0 pwl(0 {vdd} 10.2n {vdd} 10.7n 0 60.2n 0 60.7n {vdd} 130.2n {vdd} 130.7n 0)
+circbyline rtop_en top_en_source top_en 2k
+circbyline cw_top top 0 4f
+circbyline cw_replica top_replica 0 4f
+circbyline cw_sub sub 0 3f
+circbyline cw_vbn vbn 0 2f
+circbyline cw_comp comp 0 2f
+circbyline cload comp 0 25.5f
+circbyline .nodeset v(top)={vcm} v(top_replica)={vcm} v(vbn)=0.7 v(xcmp.tail)=0.2 v(xcmp.pre_n)=0.5 v(xcmp.pre_p)=0.5
+circbyline .options klu
+circbyline .end
+save v(top) v(top_replica)
+tran 1n 164n 0 5n
+let plate = v(top) - v(top_replica)
+meas tran strobe find plate at=43.5n
+let const.release_strobes[0] = strobe
+meas tran strobe find plate at=163.5n
+let const.release_strobes[1] = strobe
+
 * print the figures
 setplot const
 let vref = vref_level
@@ -477,6 +544,13 @@ foreach index 0 1 2 3 4 5 6 7
   print bend_code_$index bend_plate_$index
 end
 print vin_top vin_bottom
+foreach bit 5 4 3 2 1 0
+  let trim_weight$bit = trim_weights[$bit]
+  print trim_weight$bit
+end
+let release_low = release_strobes[0]
+let release_high = release_strobes[1]
+print release_low release_high
 print imbalance_converter imbalance_alone
 
 * leave offset out when the bisection never left one end of its range

@@ -14,19 +14,22 @@ TRIALS = range(7, -1, -1)
 CAPACITORS = ["c16", "c8", "c4", "c2", "c1"]
 TAPS = [f"tap{tap}" for tap in range(8)]
 BENDS = range(8)
+TRIM_BITS = range(6)
 
 # Names of the parameter file, in the order written
 NAMES = (["vref", "vcm", "temp"] + CAPACITORS + ["csub", "ctop", "creplica", "alpha"] + TAPS
          + ["offset", "noise"] + [f"error{trial}" for trial in TRIALS]
          + [f"slope{trial}" for trial in TRIALS] + ["droop"]
-         + [f"bend_delta{step}" for step in BENDS] + [f"bend{step}" for step in BENDS])
+         + [f"bend_delta{step}" for step in BENDS] + [f"bend{step}" for step in BENDS]
+         + [f"trim_weight{bit}" for bit in TRIM_BITS] + ["release_error", "release_slope"])
 
 # Figures that the deck prints
 FIGURES = (["vref", "vcm", "temp"] + CAPACITORS + ["csub", "ctop", "creplica", "alpha"] + TAPS
            + ["offset", "noise", "droop", "vin_low", "vin_high", "code_low", "code_high"]
            + [f"diff_{side}_{trial}" for side in ("low", "high") for trial in TRIALS]
            + ["vin_top", "vin_bottom"] + [f"bend_{kind}_{step}" for kind in ("code", "plate") for step in BENDS]
-           + ["imbalance_converter", "imbalance_alone"])
+           + ["imbalance_converter", "imbalance_alone"]
+           + [f"trim_weight{bit}" for bit in TRIM_BITS] + ["release_low", "release_high"])
 
 # The comparator built alone in the deck must hold the converter comparator's mismatch draw. Its
 # preamplifier imbalance at equal inputs differs by a few nV between the two circuits' loads, and
@@ -110,6 +113,31 @@ def switch_errors(figures):
     return errors, slopes
 
 
+def release(figures):
+    """(error, slope) of a calibration release, from the plates one cycle after it at both inputs.
+
+    The droop of that cycle is taken out, as it is from trial 7's error.
+    """
+    span = figures["vin_high"] - figures["vin_low"]
+    if span <= 0:
+        raise ParameterError(f"vin_high ({figures['vin_high']} V) must lie above vin_low ({figures['vin_low']} V)")
+    drift = figures["droop"] * CLOCK_PERIOD
+    low, high = (figures[f"release_{side}"] - drift for side in ("low", "high"))
+    slope = (high - low) / span
+    return low - slope * figures["vin_low"], slope
+
+
+def trim_weights(figures):
+    """Shift of top_replica against the top plate for each magnitude bit, in V, which must be positive."""
+    weights = {}
+    for bit in TRIM_BITS:
+        weight = figures[f"trim_weight{bit}"]
+        if weight <= 0:
+            raise ParameterError(f"trim_weight{bit} = {weight} V, where the trim must raise top_replica")
+        weights[f"trim_weight{bit}"] = weight
+    return weights
+
+
 def bends(figures, errors, slopes):
     """(delta, bend) of each step of the bend pass: the plates against the linear model, in V.
 
@@ -143,6 +171,8 @@ def parameters(figures):
     for step, (delta, bend) in enumerate(bends(figures, errors, slopes)):
         values[f"bend_delta{step}"] = delta
         values[f"bend{step}"] = bend
+    values.update(trim_weights(figures))
+    values["release_error"], values["release_slope"] = release(figures)
     return {name: values[name] for name in NAMES}
 
 
@@ -213,6 +243,9 @@ def report(values):
     lines.append(f"droop_v_per_s = {values['droop']:.6g}")
     lines += [f"bend_delta{step}_mv = {values[f'bend_delta{step}'] * 1e3:.6g}" for step in BENDS]
     lines += [f"bend{step}_mv = {values[f'bend{step}'] * 1e3:.6g}" for step in BENDS]
+    lines += [f"trim_weight{bit}_uv = {values[f'trim_weight{bit}'] * 1e6:.6g}" for bit in TRIM_BITS]
+    lines += [f"release_error_uv = {values['release_error'] * 1e6:.6g}",
+              f"release_slope_uv_per_v = {values['release_slope'] * 1e6:.6g}"]
     return lines
 
 

@@ -11,7 +11,8 @@ CASE = Path(__file__).parent / "cases" / "block_parameters_printed.txt"
 
 # Values behind the printed case: ideal 40 fF units, a = 0.8, alpha = 0.08, error k of
 # 10 uV (k + 1), slope k of -100 uV/V (k + 1), a droop of 150 V/s, and a bend of -0.5 mV (j + 1)
-# at step j of the bend pass.
+# at step j of the bend pass, trim weights of 0.11 mV 2^k, and a release error of 20 uV with a slope
+# of -50 uV/V.
 TRIALS = range(8)
 
 
@@ -42,6 +43,35 @@ def test_known_answer_of_printed_lines():
         assert values[f"bend{step}"] == pytest.approx(-0.5e-3 * (step + 1), abs=1e-9)
     assert values["bend_delta0"] == pytest.approx(0.8 * (128 / 256 * 0.8 - 255.5 / 256 * 0.8), rel=1e-9)
     assert values["bend_delta7"] == pytest.approx(0.8 * (16 / 256 * 0.8 - 0.5 / 256 * 0.8), rel=1e-9)
+    for bit in range(6):
+        assert values[f"trim_weight{bit}"] == pytest.approx(0.11e-3 * 2**bit, rel=1e-9)
+    assert values["release_error"] == pytest.approx(20e-6, abs=1e-12)
+    assert values["release_slope"] == pytest.approx(-50e-6, abs=1e-11)
+
+
+def test_swapped_release_inputs_change_the_sign_of_the_slope():
+    print("swapping the two releases must turn the slope around")
+    text = printed()
+    low = next(line for line in text.splitlines() if line.startswith("release_low = "))
+    high = next(line for line in text.splitlines() if line.startswith("release_high = "))
+    text = replaced(text, "release_low", high.replace("high", "low"))
+    text = replaced(text, "release_high", low.replace("low", "high"))
+    values = block_parameters.parameters(block_parameters.read_figures(text))
+    assert values["release_slope"] == pytest.approx(50e-6, abs=1e-11)
+
+
+def test_trim_that_lowers_top_replica_fails():
+    print("a trim bit that moves top_replica the wrong way must fail")
+    text = replaced(printed(), "trim_weight3", "trim_weight3 = -8.8e-04")
+    with pytest.raises(block_parameters.ParameterError, match="trim_weight3"):
+        block_parameters.parameters(block_parameters.read_figures(text))
+
+
+def test_missing_release_fails():
+    print("a case without release_high must fail")
+    text = "\n".join(line for line in printed().splitlines() if not line.startswith("release_high = "))
+    with pytest.raises(block_parameters.ParameterError, match="release_high"):
+        block_parameters.read_figures(text)
 
 
 def test_bend_pass_on_one_side_fails():
