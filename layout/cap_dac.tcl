@@ -89,7 +89,7 @@ proc transistor {kind cx cy w l nf down row_half} {
 
     set pitch [expr {$l + 0.33}]
     set half [expr {$w / 2.0}]
-    set via_half [expr {min($half - 0.08, 0.5)}]
+    set via_half [expr {max(min($half - 0.08, 0.5), 0.16)}]
     for {set strip 0} {$strip <= $nf} {incr strip} {
         set x [expr {$cx + ($strip - $nf / 2.0) * $pitch}]
         rect via1 [expr {$x - 0.13}] [expr {$cy - $via_half}] [expr {$x + 0.13}] [expr {$cy + $via_half}]
@@ -700,6 +700,473 @@ port_label top metal5 [expr {[unit_x 2] - 0.8}] [expr {$top_bar - 0.8}] [expr {[
 port_label top_replica metal4 [expr {$replica_x - 0.5}] [expr {$replica_landing - 0.3}] [expr {$replica_x + 0.5}] [expr {$replica_landing + 0.3}]
 port_label vcm metal3 [expr {$vcm_x - 0.17}] [expr {$top_edge - $label_height}] [expr {$vcm_x + 0.17}] $top_edge
 port_label top_en metal4 2.9 [expr {$enable_bar - 0.2}] 3.9 [expr {$enable_bar + 0.2}]
+
+# Offset trim above the top-plate gates
+# C_couple sits just above the gates, where top_replica climbs on metal5 from the ring's right
+# column, then come the channel of horizontal metal4 tracks, the logic rows, and the trim array at
+# the top.  top_replica so never passes the logic, and trim_x reaches it only through C_couple.
+set trim_slot_pitch 0.8
+set trim_slot(vref) 1.2
+set trim_slot(vdd) 2.6
+set trim_slot(vss) $vss_strip
+set trim_port_x0 35.9
+set trim_port_pitch 0.43
+
+# Coupling capacitor, 2.3 x 2.3 um
+# Its capm plate is top_replica, reached through a metal4 tab and a via4 from the metal5 column
+# over the ring's right side; its metal3 plate is trim_x, taken out on the left through a via3
+# outside the capm.
+set couple_x 28.8
+set couple_column_x [unit_x 5]
+set couple_y [expr {$top_edge + 2.1}]
+rect metal3 [expr {$couple_x - 1.29}] [expr {$couple_y - 1.29}] [expr {$couple_x + 1.29}] [expr {$couple_y + 1.29}]
+rect mimcap [expr {$couple_x - 1.15}] [expr {$couple_y - 1.15}] [expr {$couple_x + 1.15}] [expr {$couple_y + 1.15}]
+rect mimcc [expr {$couple_x - 0.75}] [expr {$couple_y - 0.75}] [expr {$couple_x + 0.75}] [expr {$couple_y + 0.75}]
+rect metal4 [expr {$couple_x - 0.85}] [expr {$couple_y - 0.85}] [expr {$couple_x + 0.85}] [expr {$couple_y + 0.85}]
+rect metal4 $couple_x [expr {$couple_y - 0.6}] [expr {$couple_column_x + 0.6}] [expr {$couple_y + 0.6}]
+square via4 $couple_column_x $couple_y 1.18
+rect metal5 [expr {$couple_column_x - 0.8}] [expr {[unit_y 9] + $capm_centre_y}] [expr {$couple_column_x + 0.8}] [expr {$couple_y + 0.8}]
+set couple_via_x [expr {$couple_x - 2.1}]
+rect metal3 [expr {$couple_via_x - 0.25}] [expr {$couple_y - 0.25}] [expr {$couple_x - 1.29}] [expr {$couple_y + 0.25}]
+via34 $couple_via_x $couple_y
+
+# Channel tracks
+# trim_x runs level with the coupling capacitor's via, vcm and vss just above, under the rows of
+# the sign, delay, mux and trim_x gates. The other tracks lie between those rows and the bit
+# slices, so no slot of one group crosses the other.
+set track_y(trim_x) $couple_y
+set track_y(vcm) [expr {$couple_y + 0.75}]
+set track_y(vss) [expr {$couple_y + 1.9}]
+set extras_rows {
+    {tap 0.25 x_ptap_low}
+    {dev 0.21 x_n}
+    {tap 0.25 x_ptap_high}
+    {tap 0.25 x_ntap_low}
+    {dev 0.21 x_p}
+    {tap 0.25 x_ntap_high}
+}
+array set ty [stack_rows [expr {$track_y(vss) + 1.0}] $extras_rows]
+set track_names {top_en_b trim_late_en trim_late trim_sign_b trim_step trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0]}
+set index 0
+foreach name $track_names {
+    set track_y($name) [expr {$ty(x_ntap_high) + 1.6 + 0.85 * $index}]
+    incr index
+}
+set channel_top [expr {$ty(x_ntap_high) + 1.6 + 0.85 * ([llength $track_names] - 1)}]
+set slice_rows {
+    {tap 0.25 s_ptap_low}
+    {dev 0.21 n_drive}
+    {dev 0.21 n_step}
+    {dev 0.21 n_seg}
+    {tap 0.25 s_ptap_high}
+    {tap 0.25 s_ntap_low}
+    {dev 0.21 p_vdd}
+    {dev 0.21 p_step}
+    {tap 0.25 s_ntap_high}
+}
+array set ty [stack_rows [expr {$channel_top + 1.2}] $slice_rows]
+set trim_rows [concat $extras_rows $slice_rows]
+
+# The vref well for the bit drivers, 1.27 um clear of the vdd well
+set ty(r_ntap_low) [expr {$ty(s_ntap_high) + 0.45 + 1.3 + 0.45}]
+set ty(p_vref) [expr {$ty(r_ntap_low) + 0.25 + 1.35 + 0.5}]
+set ty(r_ntap_high) [expr {$ty(p_vref) + 0.5 + 1.35 + 0.25}]
+set trim_row_half(p_vref) 0.5
+foreach entry $trim_rows {
+    set trim_row_half([lindex $entry 2]) [lindex $entry 1]
+}
+
+# Taps, wells and supply slots
+set trim_right [expr {$vss_strip + 0.25}]
+foreach name {x_ptap_low x_ptap_high s_ptap_low s_ptap_high} {
+    tap_strip p $ty($name) 0.2 $trim_right
+}
+foreach name {s_ptap_low s_ptap_high} {
+    via12 $trim_slot(vss) $ty($name)
+    via23 $trim_slot(vss) $ty($name)
+}
+foreach name {x_ntap_low x_ntap_high s_ntap_low s_ntap_high} {
+    tap_strip n $ty($name) 0.2 [expr {$vss_strip - 0.6}]
+    via12 $trim_slot(vdd) $ty($name)
+    via23 $trim_slot(vdd) $ty($name)
+}
+foreach name {r_ntap_low r_ntap_high} {
+    tap_strip n $ty($name) 0.2 [expr {$vss_strip - 0.6}]
+    via12 $trim_slot(vref) $ty($name)
+    via23 $trim_slot(vref) $ty($name)
+}
+rect nwell 0.0 [expr {$ty(x_ntap_low) - 0.45}] [expr {$trim_right + 0.2}] [expr {$ty(x_ntap_high) + 0.45}]
+rect nwell 0.0 [expr {$ty(s_ntap_low) - 0.45}] [expr {$trim_right + 0.2}] [expr {$ty(s_ntap_high) + 0.45}]
+rect nwell 0.0 [expr {$ty(r_ntap_low) - 0.45}] [expr {$trim_right + 0.2}] [expr {$ty(r_ntap_high) + 0.45}]
+
+# Columns of slots and one device a row
+# Each device is given as row, kind, width, length, gate, upper end and lower end. A net named
+# bar is the row's supply bar, or the row-wide trim_step gate.
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
+set trim_columns [list \
+    [list e1 {vss_extras top_en_b trim_late_en} [list \
+        [list x_n $nfet 0.42 1 top_en_b bar trim_late_en] \
+        [list x_p $pfet 0.42 1 top_en_b bar trim_late_en]]] \
+    [list e2 {trim_late_en trim_late} [list \
+        [list x_n $nfet 0.42 1 trim_late_en bar trim_late] \
+        [list x_p $pfet 0.42 1 trim_late_en bar trim_late]]] \
+    [list e3 {trim\[6\] trim_sign_b} [list \
+        [list x_n $nfet 0.42 0.15 trim\[6\] bar trim_sign_b] \
+        [list x_p $pfet 0.42 0.15 trim\[6\] bar trim_sign_b]]] \
+    [list e4 {trim_sign_b trim\[6\] trim_late trim_step} [list \
+        [list x_n $nfet 0.42 0.15 trim_sign_b trim_late trim_step] \
+        [list x_p $pfet 0.42 0.15 trim\[6\] trim_late trim_step]]] \
+    [list e5 {trim\[6\] trim_sign_b trim_late_en trim_step} [list \
+        [list x_n $nfet 0.42 0.15 trim\[6\] trim_late_en trim_step] \
+        [list x_p $pfet 0.42 0.15 trim_sign_b trim_late_en trim_step]]] \
+    [list e6 {top_en top_en_b vcm trim_x} [list \
+        [list x_n $nfet 0.42 0.15 top_en vcm trim_x] \
+        [list x_p $pfet 0.42 0.15 top_en_b vcm trim_x]]] \
+]
+set slice_start [llength $trim_columns]
+lappend trim_columns [list step {trim_step} {}]
+foreach bit {5 4 3 2 1 0} {
+    lappend trim_columns [list s$bit [list trim\[$bit\] drive_b$bit nand$bit trim_bottom$bit] [list \
+        [list n_drive $nfet 0.42 0.15 drive_b$bit bar trim_bottom$bit] \
+        [list n_step $nfet 0.42 0.15 bar bar nand$bit] \
+        [list n_seg $nfet 0.42 0.15 trim\[$bit\] nand$bit drive_b$bit] \
+        [list p_vdd $pfet 0.42 0.15 trim\[$bit\] bar drive_b$bit] \
+        [list p_step $pfet 0.42 0.15 bar bar drive_b$bit] \
+        [list p_vref $pfet_lvt 1 0.35 drive_b$bit bar trim_bottom$bit]]]
+}
+
+# Row supplies and the ends of their bars
+array set row_supply {x_n vss_extras x_p vdd n_drive vss n_step vss n_seg {} p_vdd vdd p_step vdd p_vref vref}
+
+# Place every column and record the vias that each slot net needs
+set x 3.2
+set slot_points {}
+set column_index 0
+foreach column $trim_columns {
+    lassign $column name nets devices
+    # The slices have rows of their own, so they start again at the left, 0.1 um off the grid of
+    # the other group so that no two slots share a trunk.
+    if {$column_index == $slice_start} {
+        puts "trim extras: right edge at $x um"
+        set x 3.3
+    }
+    incr column_index
+    set index 0
+    foreach net $nets {
+        set column_slot($name,$net) [expr {$x + 0.45 + $index * $trim_slot_pitch}]
+        incr index
+    }
+    set pitch 0.48
+    foreach device $devices {
+        set pitch [expr {max($pitch, [lindex $device 3] + 0.33)}]
+    }
+    set last_slot [expr {$x + 0.45 + ([llength $nets] - 1) * $trim_slot_pitch}]
+    set cx [expr {$last_slot + 0.5 + $pitch / 2.0}]
+    if {[llength $devices] == 0} {
+        set cx $last_slot
+    }
+    set column_cx($name) $cx
+    foreach device $devices {
+        lassign $device row kind w l gate up down
+        set half $trim_row_half($row)
+        set cy $ty($row)
+        set device_pitch [expr {$l + 0.33}]
+        set left [expr {$cx - $device_pitch / 2.0}]
+        set right [expr {$cx + $device_pitch / 2.0}]
+        transistor $kind $cx $cy $w $l 1 {1} $half
+        if {$gate ne "bar"} {
+            set gate_x $column_slot($name,$gate)
+            gate_bar $kind $cy $w [expr {$gate_x - 0.25}] $right
+            gate_via $kind $cy $w $gate_x
+            lappend slot_points $gate_x [expr {$cy + $w / 2.0 + [contact_offset $kind]}]
+        } else {
+            lappend row_gates($row) [list $kind $cy $w $right]
+        }
+        if {$up ne "bar"} {
+            set up_x $column_slot($name,$up)
+            upper_bar $cy $half [expr {$up_x - 0.2}] [expr {$left + 0.13}]
+            upper_via $cy $half $up_x
+            lappend slot_points $up_x [expr {$cy + $half + 0.9}]
+        } else {
+            lappend row_ends($row) $left
+        }
+        set down_x $column_slot($name,$down)
+        lower_bar $cy $half [expr {$down_x - 0.2}] [expr {$right + 0.13}]
+        lower_via $cy $half $down_x
+        lappend slot_points $down_x [expr {$cy - $half - 0.9}]
+    }
+    set x [expr {$cx + 0.9}]
+}
+puts "trim logic: right edge at $x um"
+if {$x > $vss_strip - 0.6} {
+    error "the trim columns run into the vss slot"
+}
+
+# Supply bars of the rows
+set column_slot(extras,vss_extras) $column_slot(e1,vss_extras)
+foreach row [array names row_ends] {
+    set supply $row_supply($row)
+    set half $trim_row_half($row)
+    if {$supply eq "vss"} {
+        set supply_x $trim_slot(vss)
+        set x1 [expr {[tcl::mathfunc::min {*}$row_ends($row)] - 0.13}]
+        upper_bar $ty($row) $half $x1 [expr {$supply_x + 0.2}]
+    } else {
+        if {$supply eq "vss_extras"} {
+            set supply_x $column_slot(e1,vss_extras)
+        } else {
+            set supply_x $trim_slot($supply)
+        }
+        set x2 [expr {[tcl::mathfunc::max {*}$row_ends($row)] + 0.13}]
+        upper_bar $ty($row) $half [expr {$supply_x - 0.2}] $x2
+    }
+    upper_via $ty($row) $half $supply_x
+    lappend slot_points $supply_x [expr {$ty($row) + $half + 0.9}]
+}
+
+# Row-wide trim_step gates of the slices
+set step_x $column_slot(step,trim_step)
+foreach row {n_step p_step} {
+    set right -1e9
+    foreach gate $row_gates($row) {
+        lassign $gate kind cy w end
+        set right [expr {max($right, $end)}]
+    }
+    gate_bar $kind $cy $w [expr {$step_x - 0.25}] $right
+    gate_via $kind $cy $w $step_x
+    lappend slot_points $step_x [expr {$cy + $w / 2.0 + [contact_offset $kind]}]
+}
+
+# The extras' vss comes in on its own track; p taps of the extras rows take it there.
+foreach name {x_ptap_low x_ptap_high} {
+    via12 $column_slot(e1,vss_extras) $ty($name)
+    via23 $column_slot(e1,vss_extras) $ty($name)
+}
+
+# Slot trunks, from the lowest to the highest via of each slot
+# Slot nets on a channel track reach down to it. Slots of a net without a track are single.
+proc slot_reach {x y} {
+    global slot_low slot_high
+    set key [format %.3f $x]
+    if {![info exists slot_low($key)]} {
+        set slot_low($key) $y
+        set slot_high($key) $y
+    }
+    set slot_low($key) [expr {min($slot_low($key), $y)}]
+    set slot_high($key) [expr {max($slot_high($key), $y)}]
+}
+foreach {px py} $slot_points {
+    slot_reach $px $py
+}
+foreach {name x_supply} [list vss $trim_slot(vss) vdd $trim_slot(vdd) vref $trim_slot(vref)] {
+    foreach row {x_ptap_low x_ntap_low s_ptap_low s_ntap_low r_ntap_low r_ntap_high s_ntap_high s_ptap_high x_ntap_high x_ptap_high} {
+        # tap vias were placed at the supplies above
+    }
+}
+foreach name {s_ptap_low s_ptap_high} {
+    slot_reach $trim_slot(vss) $ty($name)
+}
+foreach name {x_ntap_low x_ntap_high s_ntap_low s_ntap_high} {
+    slot_reach $trim_slot(vdd) $ty($name)
+}
+foreach name {r_ntap_low r_ntap_high} {
+    slot_reach $trim_slot(vref) $ty($name)
+}
+foreach name {x_ptap_low x_ptap_high} {
+    slot_reach $column_slot(e1,vss_extras) $ty($name)
+}
+
+# Channel tracks and their vias
+# Every slot of a track's net takes a via on it.
+proc net_slots {net} {
+    global column_slot
+    set found {}
+    foreach key [array names column_slot] {
+        if {[lindex [split $key ,] 1] eq $net} {
+            lappend found $column_slot($key)
+        }
+    }
+    return $found
+}
+set track_slots(vss) [list $column_slot(e1,vss_extras) $trim_slot(vss)]
+foreach name {top_en_b trim_late_en trim_late trim_sign_b trim_step trim_x} {
+    set track_slots($name) [net_slots $name]
+}
+foreach bit {6 5 4 3 2 1 0} {
+    set track_slots(trim\[$bit\]) [net_slots trim\[$bit\]]
+}
+set track_slots(vcm) [concat [net_slots vcm] $vcm_x]
+foreach name [concat trim_x vcm vss $track_names] {
+    set xs $track_slots($name)
+    set y $track_y($name)
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    if {$name eq "trim_x"} {
+        set x2 $couple_via_x
+    }
+    if {[string match trim\\\[* $name]} {
+        set bit [string index $name 5]
+        set x2 [expr {$trim_port_x0 + (6 - $bit) * $trim_port_pitch}]
+    }
+    rect metal4 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+    foreach slot_x $xs {
+        via34 $slot_x $y
+        slot_reach $slot_x $y
+    }
+}
+
+# vss from its strip, vdd from its strip and vref from the bank, up to the trim's supply slots
+rect metal2 [expr {$vss_strip - 0.25}] [expr {$gy(ptap_high)}] [expr {$vss_strip + 0.25}] [expr {$track_y(vss) + 0.25}]
+via23 $vss_strip $track_y(vss)
+slot_reach $vss_strip $track_y(vss)
+rect metal2 [expr {$global_slot(vdd) - 0.17}] [expr {$gy(ntap_high)}] [expr {$global_slot(vdd) + 0.17}] [expr {$channel_top + 0.6}]
+via23 $global_slot(vdd) [expr {$channel_top + 0.6}]
+slot_reach $global_slot(vdd) [expr {$channel_top + 0.6}]
+rect metal2 [expr {$global_slot(vref) - 0.15}] [expr {$high_bank_top - 0.3}] [expr {$global_slot(vref) + 0.15}] [expr {$channel_top + 0.6}]
+via23 $global_slot(vref) [expr {$high_bank_top - 0.1}]
+via23 $global_slot(vref) [expr {$channel_top + 0.6}]
+slot_reach $global_slot(vref) [expr {$channel_top + 0.6}]
+
+# vcm trunk up to its track, and top_en and top_en_b down to their bars
+trunk $vcm_x [expr {$top_edge - 0.5}] [expr {$track_y(vcm) + 0.25}]
+slot_reach $column_slot(e6,top_en) $enable_bar
+via34 $column_slot(e6,top_en) $enable_bar
+slot_reach $column_slot(e6,top_en_b) $enable_b_bar
+via34 $column_slot(e6,top_en_b) $enable_b_bar
+
+# Trim port lines along the right edge, each up to its track
+foreach bit {6 5 4 3 2 1 0} {
+    set line_x [expr {$trim_port_x0 + (6 - $bit) * $trim_port_pitch}]
+    set y $track_y(trim\[$bit\])
+    rect metal2 [expr {$line_x - 0.07}] 0 [expr {$line_x + 0.07}] [expr {$y + 0.2}]
+    via23 $line_x $y
+    via34 $line_x $y
+}
+
+# Trim array
+# Seven columns of eight 1 x 1 um units on shared metal3 strips (bits 5 4 5 3 5 4 5, so each of
+# bits 5, 4 and 3 is centred on column 3), and a column of separate plates for bits 2, 1 and 0
+# in the order 2 2 1 0 1 2 2. Units of one strip are 1.84 um apart, and plates of different nets
+# 2.48 um, since a capm must clear unrelated metal3 by 1.34 um (capm.11).
+set slices_top [expr {$ty(r_ntap_high) + 0.6}]
+# Buses from the bottom. Each bit's slot rises to its bus and each strip's tab comes down to its
+# own, so a slot that passes near a tab of another bit must stop below that tab's bus (bit 4
+# below bit 5), and the lines of bits 2, 1 and 0 must not cross another bus of that group (bit 1
+# below bit 2).
+set bus_order {3 4 5 1 2 0}
+set index 0
+foreach bit $bus_order {
+    set bus_y($bit) [expr {$slices_top + 1.0 + 0.9 * $index}]
+    incr index
+}
+set array_x0 $column_slot(s5,trim_bottom5)
+set array_y0 [expr {$bus_y([lindex $bus_order end]) + 3.0}]
+set strip_bits {5 4 5 3 5 4 5}
+proc trim_unit {x y} {
+    rect mimcap [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    rect mimcc [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+foreach bit {0 1 2 3 4 5} {
+    set bus_x1($bit) 1e9
+    set bus_x2($bit) -1e9
+}
+proc bus_reach {bit x} {
+    global bus_x1 bus_x2
+    set bus_x1($bit) [expr {min($bus_x1($bit), $x)}]
+    set bus_x2($bit) [expr {max($bus_x2($bit), $x)}]
+}
+
+# Strips, each with a tab down to its bit's bus
+set column 0
+foreach bit $strip_bits {
+    set x [expr {$array_x0 + $column * 2.48}]
+    set y_last [expr {$array_y0 + 7 * 1.84}]
+    rect metal3 [expr {$x - 0.64}] [expr {$array_y0 - 0.64}] [expr {$x + 0.64}] [expr {$y_last + 0.64}]
+    for {set row 0} {$row < 8} {incr row} {
+        trim_unit $x [expr {$array_y0 + $row * 1.84}]
+    }
+    rect metal4 [expr {$x - 0.4}] [expr {$array_y0 - 1.5}] [expr {$x + 0.4}] [expr {$y_last + 0.4}]
+    rect metal3 [expr {$x - 0.17}] [expr {$bus_y($bit) - 0.25}] [expr {$x + 0.17}] [expr {$array_y0 - 0.64}]
+    via23 $x $bus_y($bit)
+    bus_reach $bit $x
+    incr column
+}
+
+# Separate plates of bits 2, 1 and 0, each tabbed right to its metal2 line
+set x [expr {$array_x0 + 7 * 2.48}]
+set plates {{2 0 1.84} {1 2.48} {0 2.48} {1 2.48} {2 2.48 1.84}}
+set y [expr {$array_y0 + (7 * 1.84 - (2 * 1.84 + 4 * 2.48)) / 2.0}]
+set first 1
+array set plate_line_x [list 2 [expr {$x + 1.4}] 1 [expr {$x + 2.0}] 0 [expr {$x + 2.6}]]
+foreach bit {0 1 2} {
+    set line_low($bit) 1e9
+    set line_high($bit) -1e9
+}
+set plate_low 1e9
+set plate_high -1e9
+foreach plate $plates {
+    set bit [lindex $plate 0]
+    set ys {}
+    foreach step [lrange $plate 1 end] {
+        if {!$first} {
+            set y [expr {$y + $step}]
+        }
+        set first 0
+        lappend ys $y
+    }
+    set low [lindex $ys 0]
+    set high [lindex $ys end]
+    rect metal3 [expr {$x - 0.64}] [expr {$low - 0.64}] [expr {$x + 0.64}] [expr {$high + 0.64}]
+    foreach unit_y $ys {
+        trim_unit $x $unit_y
+    }
+    set centre [expr {($low + $high) / 2.0}]
+    rect metal3 [expr {$x + 0.64}] [expr {$centre - 0.25}] [expr {$plate_line_x($bit) + 0.25}] [expr {$centre + 0.25}]
+    via23 $plate_line_x($bit) $centre
+    set line_low($bit) [expr {min($line_low($bit), $centre)}]
+    set line_high($bit) [expr {max($line_high($bit), $centre)}]
+    set plate_low [expr {min($plate_low, $low)}]
+    set plate_high [expr {max($plate_high, $high)}]
+}
+rect metal4 [expr {$x - 0.4}] [expr {$array_y0 - 1.5}] [expr {$x + 0.4}] [expr {$plate_high + 0.4}]
+foreach bit {0 1 2} {
+    rect metal2 [expr {$plate_line_x($bit) - 0.15}] [expr {$bus_y($bit) - 0.15}] [expr {$plate_line_x($bit) + 0.15}] [expr {$line_high($bit) + 0.21}]
+    bus_reach $bit $plate_line_x($bit)
+}
+
+# Top plates joined below the array, and trim_x brought up from its slot
+set plate_bar_y [expr {$array_y0 - 1.3}]
+# trim_x climbs on metal5 from the top of its slot, over the channel and the slices.
+set trim_x_slot $column_slot(e6,trim_x)
+set riser_y [expr {$ty(x_ntap_high) + 0.5}]
+rect metal4 [expr {min($array_x0, $trim_x_slot) - 0.4}] [expr {$plate_bar_y - 0.6}] [expr {$x + 0.4}] [expr {$plate_bar_y + 0.6}]
+via34 $trim_x_slot $riser_y
+square via4 $trim_x_slot $riser_y 1.18
+square via4 $trim_x_slot $plate_bar_y 1.18
+rect metal5 [expr {$trim_x_slot - 0.8}] [expr {$riser_y - 0.8}] [expr {$trim_x_slot + 0.8}] [expr {$plate_bar_y + 0.8}]
+slot_reach $trim_x_slot $riser_y
+
+# Bit buses, each joined to its slot
+foreach bit {0 1 2 3 4 5} {
+    set slot_x $column_slot(s$bit,trim_bottom$bit)
+    bus_reach $bit $slot_x
+    rect metal2 [expr {$bus_x1($bit) - 0.21}] [expr {$bus_y($bit) - 0.15}] [expr {$bus_x2($bit) + 0.21}] [expr {$bus_y($bit) + 0.15}]
+    via23 $slot_x $bus_y($bit)
+    slot_reach $slot_x $bus_y($bit)
+}
+
+# Draw every slot trunk
+foreach key [array names slot_low] {
+    trunk $key [expr {$slot_low($key) - 0.25}] [expr {$slot_high($key) + 0.25}]
+}
+
+# Trim ports at the bottom edge
+foreach bit {6 5 4 3 2 1 0} {
+    set line_x [expr {$trim_port_x0 + (6 - $bit) * $trim_port_pitch}]
+    port_label trim\[$bit\] metal2 [expr {$line_x - 0.07}] 0 [expr {$line_x + 0.07}] $label_height
+}
 
 # Report the size and write the GDS
 select top cell
