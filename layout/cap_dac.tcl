@@ -712,22 +712,22 @@ set trim_slot(vss) $vss_strip
 set trim_port_x0 35.9
 set trim_port_pitch 0.43
 
-# Coupling capacitor, 2.3 x 2.3 um
+# Coupling capacitor, 2.4 x 2.4 um
 # Its capm plate is top_replica, reached through a metal4 tab and a via4 from the metal5 column
 # over the ring's right side; its metal3 plate is trim_x, taken out on the left through a via3
 # outside the capm.
 set couple_x 28.8
 set couple_column_x [unit_x 5]
 set couple_y [expr {$top_edge + 2.1}]
-rect metal3 [expr {$couple_x - 1.29}] [expr {$couple_y - 1.29}] [expr {$couple_x + 1.29}] [expr {$couple_y + 1.29}]
-rect mimcap [expr {$couple_x - 1.15}] [expr {$couple_y - 1.15}] [expr {$couple_x + 1.15}] [expr {$couple_y + 1.15}]
+rect metal3 [expr {$couple_x - 1.34}] [expr {$couple_y - 1.34}] [expr {$couple_x + 1.34}] [expr {$couple_y + 1.34}]
+rect mimcap [expr {$couple_x - 1.2}] [expr {$couple_y - 1.2}] [expr {$couple_x + 1.2}] [expr {$couple_y + 1.2}]
 rect mimcc [expr {$couple_x - 0.75}] [expr {$couple_y - 0.75}] [expr {$couple_x + 0.75}] [expr {$couple_y + 0.75}]
 rect metal4 [expr {$couple_x - 0.85}] [expr {$couple_y - 0.85}] [expr {$couple_x + 0.85}] [expr {$couple_y + 0.85}]
 rect metal4 $couple_x [expr {$couple_y - 0.6}] [expr {$couple_column_x + 0.6}] [expr {$couple_y + 0.6}]
 square via4 $couple_column_x $couple_y 1.18
 rect metal5 [expr {$couple_column_x - 0.8}] [expr {[unit_y 9] + $capm_centre_y}] [expr {$couple_column_x + 0.8}] [expr {$couple_y + 0.8}]
 set couple_via_x [expr {$couple_x - 2.1}]
-rect metal3 [expr {$couple_via_x - 0.25}] [expr {$couple_y - 0.25}] [expr {$couple_x - 1.29}] [expr {$couple_y + 0.25}]
+rect metal3 [expr {$couple_via_x - 0.25}] [expr {$couple_y - 0.25}] [expr {$couple_x - 1.34}] [expr {$couple_y + 0.25}]
 via34 $couple_via_x $couple_y
 
 # Channel tracks
@@ -1138,14 +1138,18 @@ foreach bit {0 1 2} {
 
 # Top plates joined below the array, and trim_x brought up from its slot
 set plate_bar_y [expr {$array_y0 - 1.3}]
-# trim_x climbs on metal5 from the top of its slot, over the channel and the slices.
+# trim_x climbs on metal5 between the slices and the vss slot, where only supply bars and taps
+# lie below it. Over the slices it would pick up the drive and trim_step lines, which moved
+# the bit weights and made the two zero codes differ.
 set trim_x_slot $column_slot(e6,trim_x)
+set riser_x [expr {$vss_strip - 1.9}]
 set riser_y [expr {$ty(x_ntap_high) + 0.5}]
-rect metal4 [expr {min($array_x0, $trim_x_slot) - 0.4}] [expr {$plate_bar_y - 0.6}] [expr {$x + 0.4}] [expr {$plate_bar_y + 0.6}]
+rect metal4 [expr {$array_x0 - 0.4}] [expr {$plate_bar_y - 0.6}] [expr {$riser_x + 0.6}] [expr {$plate_bar_y + 0.6}]
 via34 $trim_x_slot $riser_y
 square via4 $trim_x_slot $riser_y 1.18
-square via4 $trim_x_slot $plate_bar_y 1.18
-rect metal5 [expr {$trim_x_slot - 0.8}] [expr {$riser_y - 0.8}] [expr {$trim_x_slot + 0.8}] [expr {$plate_bar_y + 0.8}]
+square via4 $riser_x $plate_bar_y 1.18
+rect metal5 [expr {$trim_x_slot - 0.8}] [expr {$riser_y - 0.8}] [expr {$riser_x + 0.8}] [expr {$riser_y + 0.8}]
+rect metal5 [expr {$riser_x - 0.8}] [expr {$riser_y - 0.8}] [expr {$riser_x + 0.8}] [expr {$plate_bar_y + 0.8}]
 slot_reach $trim_x_slot $riser_y
 
 # Bit buses, each joined to its slot
