@@ -99,6 +99,7 @@ let low = -0.016
 let high = 0.016
 let count = 0
 let vref_level = 0
+let middle = 0
 
 * search the trim, one calibration step a decision, sign first
 * Each step is one release with the plates on the input, strobed one cycle later, and comp is read
@@ -159,7 +160,7 @@ alterparam bit5 = $&value
 alterparam sign = $&code_sign
 alterparam convert = 1
 while count < 10
-  let middle = (low + high) / 2
+  let const.middle = (low + high) / 2
   alterparam offset = $&middle
   reset
   tran 50p 114n

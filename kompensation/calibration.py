@@ -147,7 +147,7 @@ def evaluate(text):
     low, high, vref = read_trip(text)
     offset = (low + high) / 2 / (vref / 256)
     signed_code = -magnitude if sign else magnitude
-    return {"calibration_code": signed_code, "calibrated_offset_signed_lsb": offset,
+    return {"calibration_code": signed_code, "calibration_sign": sign, "calibrated_offset_signed_lsb": offset,
             "calibrated_offset_lsb": abs(offset)}
 
 
@@ -179,6 +179,7 @@ def main():
     except (spice.SpiceError, CalibrationError, OSError) as problem:
         print(f"error: {problem}")
         return 1
+    print(f"calibration_sign = {figures['calibration_sign']}")
     print(f"calibration_code = {figures['calibration_code']}")
     print(f"calibrated_offset_signed_lsb = {figures['calibrated_offset_signed_lsb']:.6g}")
     print(f"calibrated_offset_lsb = {figures['calibrated_offset_lsb']:.6g}")

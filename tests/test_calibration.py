@@ -42,6 +42,7 @@ def test_known_answer_of_the_case():
     print("reading the case: code -21 and an offset of 0.165 LSB")
     figures = calibration.evaluate(log())
     assert figures["calibration_code"] == -21
+    assert figures["calibration_sign"] == 1
     assert figures["calibrated_offset_signed_lsb"] == pytest.approx(0.000515625 / (0.8 / 256), rel=1e-9)
     assert figures["calibrated_offset_lsb"] == pytest.approx(0.165, abs=1e-6)
 
