@@ -263,6 +263,7 @@ setplot const
 let taps = vector(8)
 let shares = vector(6)
 let trim_weights = vector(6)
+let trim_baseline = 0
 let release_strobes = vector(2)
 let strobes_low = vector(8)
 let strobes_high = vector(8)
@@ -368,10 +369,15 @@ alter ven_tap0 dc = $&vdd_level
 
 * step each trim bit alone, sign 0, and read how far top_replica moves against the top plate
 * With top_en low the delayed enable holds the bit's driver on, so its bottom plate follows vref.
+* vref also reaches the plates through the drivers' well and wiring with every bit off, so that
+* share is read first and taken off each bit's.
+ac lin 1 100k 100k
+let const.trim_baseline = real((v(top_replica) - v(top)) / v(vref)) * vref_level
+echo "trim baseline: $&trim_baseline V"
 foreach bit 5 4 3 2 1 0
   alter ven_trim$bit dc = $&vdd_level
   ac lin 1 100k 100k
-  let share = real((v(top_replica) - v(top)) / v(vref)) * vref_level
+  let share = real((v(top_replica) - v(top)) / v(vref)) * vref_level - trim_baseline
   let trim_weights[$bit] = share
   echo "trim bit $bit: $&share V"
   alter ven_trim$bit dc = 0
@@ -414,6 +420,35 @@ while bend_step < 8
   let bend_plates[bend_step] = strobe
   let bend_step = bend_step + 1
 end
+
+* two calibration releases on the same circuit, one at each input
+* Every enable is held in the sampling state, so the bottom plates stay on the input, and the
+* plates are read just before the strobe one cycle after each release, as in a calibration step.
+* The second input is sampled for 2.1 cycles.
+alter @ven_sample[pwl] = [ 0 $&vdd_level 1e-6 $&vdd_level ]
+alter @ven_tap0[pwl] = [ 0 $&vdd_level 1e-6 $&vdd_level ]
+alter @ven_sub_en[pwl] = [ 0 0 1e-6 0 ]
+alter @ven_ref4[pwl] = [ 0 0 1e-6 0 ]
+alter @ven_ref3[pwl] = [ 0 0 1e-6 0 ]
+alter @ven_ref2[pwl] = [ 0 0 1e-6 0 ]
+alter @ven_ref1[pwl] = [ 0 0 1e-6 0 ]
+alter @ven_ref0[pwl] = [ 0 0 1e-6 0 ]
+alter @ven_gnd4[pwl] = [ 0 0 1e-6 0 ]
+alter @ven_gnd3[pwl] = [ 0 0 1e-6 0 ]
+alter @ven_gnd2[pwl] = [ 0 0 1e-6 0 ]
+alter @ven_gnd1[pwl] = [ 0 0 1e-6 0 ]
+alter @ven_gnd0[pwl] = [ 0 0 1e-6 0 ]
+alter @ven_tap2[pwl] = [ 0 0 1e-6 0 ]
+alter @ven_tap5[pwl] = [ 0 0 1e-6 0 ]
+alter @vin[pwl] = [ 0 $&vin_low 61e-9 $&vin_low 61.5e-9 $&vin_high ]
+alter @vclk[pwl] = [ 0 $&vdd_level 43.5e-9 $&vdd_level 44e-9 0 59.5e-9 0 60e-9 $&vdd_level 163.5e-9 $&vdd_level 164e-9 0 ]
+alter @ven_top_en[pwl] = [ 0 $&vdd_level 10.2e-9 $&vdd_level 10.7e-9 0 60.2e-9 0 60.7e-9 $&vdd_level 130.2e-9 $&vdd_level 130.7e-9 0 ]
+tran 1n 164n 0 5n
+let plate = v(top) - v(top_replica)
+meas tran strobe find plate at=43.5n
+let release_strobes[0] = strobe
+meas tran strobe find plate at=163.5n
+let release_strobes[1] = strobe
 
 * build the comparator alone, fed from 1 kohm sources onto plates of about the array's size
 * The paths of the header and the netlist come in as the variables header and netlist (ngspice -D).
@@ -475,46 +510,6 @@ while step < 11
   let step = step + 1
 end
 let offset = (low + high) / 2
-
-* build the front end again for two calibration releases, one at each input
-* The comparator, the bias and the DAC come first, in the deck's order, so they draw the same
-* mismatch. Each release keeps the bottom plates on the input, and the plates are read just before
-* the strobe one cycle later, as in a calibration step. The second input is sampled for 2.1 cycles.
-circbyline * calibration releases
-circbyline .include $header
-circbyline .include $netlist
-circbyline xcmp top top_replica clk vbn comp vdd 0 comparator
-circbyline xbias ibias vbn vdd 0 bias
-circbyline xdac top top_replica vin vref vcm sub vdd top_en 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 cap_dac
-circbyline xrdac vref vdd 0 0 0 0 0 0 0 sub vdd 0 rdac
-circbyline vdd vdd 0 {vdd}
-circbyline vref vref_source 0 {vref}
-circbyline rref vref_source vref 50
-circbyline vcm vcm_source 0 {vcm}
-circbyline rcm vcm_source vcm 50
-circbyline ibias vdd ibias 5u
-circbyline vin vin_source 0 pwl(0 $&vin_low 61n $&vin_low 61.5n $&vin_high)
-circbyline rin vin_source vin 1k
-circbyline vclk clk_source 0 pwl(0 {vdd} 43.5n {vdd} 44n 0 59.5n 0 60n {vdd} 163.5n {vdd} 164n 0 170n 0)
-circbyline rclk clk_source clk 50
-circbyline ven_top_en top_en_source 0 pwl(0 {vdd} 10.2n {vdd} 10.7n 0 60.2n 0 60.7n {vdd} 130.2n {vdd} 130.7n 0)
-circbyline rtop_en top_en_source top_en 2k
-circbyline cw_top top 0 4f
-circbyline cw_replica top_replica 0 4f
-circbyline cw_sub sub 0 3f
-circbyline cw_vbn vbn 0 2f
-circbyline cw_comp comp 0 2f
-circbyline cload comp 0 25.5f
-circbyline .nodeset v(top)={vcm} v(top_replica)={vcm} v(vbn)=0.7 v(xcmp.tail)=0.2 v(xcmp.pre_n)=0.5 v(xcmp.pre_p)=0.5
-circbyline .options klu
-circbyline .end
-save v(top) v(top_replica)
-tran 1n 164n 0 5n
-let plate = v(top) - v(top_replica)
-meas tran strobe find plate at=43.5n
-let const.release_strobes[0] = strobe
-meas tran strobe find plate at=163.5n
-let const.release_strobes[1] = strobe
 
 * print the figures
 setplot const

@@ -27,18 +27,20 @@ vclk clk_source 0 pulse(0 {vdd} {tedge-0.25n} 0.5n 0.5n {tclk/2-0.5n} {tclk})
 rclk clk_source clk_in 50
 xclkbuf clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 
-* reference level, read back by the control block
+* reference through its source impedance, and its level read back by the control block
+vref vref_source 0 {vref}
+rref vref_source vref 50
 vreference reference 0 {vref}
 
-* input at the top of its range through the column's source impedance
-vin vin_source 0 {vref}
-rin vin_source vin {source}
+* sub-DAC output at tap 0 through about the string's impedance
+vsub sub_source 0 0
+rsub sub_source sub 1k
 
-* trial level of the bottom plates through the reference's source impedance
-* It also feeds the trim's drivers, which take their step from cap_dac's vref pin, so the input
-* sits at vref and the trim steps exactly as in the converter.
-vtrial_level level_source 0 {vref+offset}
-rtrial_level level_source trial_level 50
+* input at the bottom of its range, moved by the bisection, through the column's source impedance
+* The trip is taken on a trial that grounds every bottom plate, so no weight error of the array
+* enters it, and the trim's drivers still step from vref.
+vin vin_source 0 {offset}
+rin vin_source vin {source}
 
 * trim code, held from the start as its register holds it
 vtrim6 trim6_source 0 {vdd*sign}
@@ -58,7 +60,7 @@ xbuf_trim0 trim0_source 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
 
 * release at the falling edge of the second cycle, strobe hold released at the next rising edge
 * A calibration step keeps sample high, so the bottom plates stay on the input. A conversion
-* drops sample at that edge and moves every bottom plate to the trial level, as trial B7 would.
+* drops sample at that edge and grounds every bottom plate, the sub-DAC unit on tap 0.
 vreleased released_source 0 pwl(0 0 {tedge+1.5*tclk+tq-0.25n} 0 {tedge+1.5*tclk+tq+0.25n} {vdd})
 vsample sample_source 0 pwl(0 {vdd} {tedge+2*tclk+tq-0.25n} {vdd} {tedge+2*tclk+tq+0.25n} {vdd*(1-convert)})
 vtrial trial_source 0 pwl(0 0 {tedge+2*tclk+tq-0.25n} 0 {tedge+2*tclk+tq+0.25n} {vdd*convert})
@@ -70,9 +72,9 @@ xbuf_trial trial_source 0 0 vdd vdd trial sky130_fd_sc_hd__buf_2
 xbuf_hold hold_source 0 0 vdd vdd strobe_hold sky130_fd_sc_hd__buf_2
 
 * front end with its trim
-xdut top top_replica vin trial_level vcm trial_level sample top_en
-+ trial trial trial trial trial
-+ 0 0 0 0 0 trial trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 cap_dac
+xdut top top_replica vin vref vcm sub sample top_en
++ 0 0 0 0 0
++ trial trial trial trial trial trial trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 cap_dac
 
 * comparator with its strobe gate, bias and the controller's load
 xstrobe clk strobe_hold 0 0 vdd vdd strobe sky130_fd_sc_hd__or2_1
@@ -143,8 +145,9 @@ while search_step < 7
 end
 echo "calibration code: sign $&code_sign magnitude $&magnitude"
 
-* bisect the trimmed trip of trial B7 over +-16 mV at the input, one decision a trial
-* comp at the end of the run, past the edge that ends B7, holds the B7 strobe's decision.
+* bisect the trimmed trip over +-16 mV of input around ground, one decision a trial
+* comp at the end of the run, past the edge that ends the trial, holds its strobe's decision. comp
+* is high while the input lies below the trip.
 let value = magnitude - 2 * floor(magnitude / 2)
 alterparam bit0 = $&value
 let value = floor(magnitude / 2) - 2 * floor(magnitude / 4)
@@ -170,9 +173,9 @@ while count < 10
     let const.comp_bit = 1
   end
   if comp_bit = 1
-    let const.high = middle
-  else
     let const.low = middle
+  else
+    let const.high = middle
   end
   echo "bisection step $&count: trial $&middle V gives comp $&comp_bit"
   let const.count = count + 1

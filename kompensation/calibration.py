@@ -120,10 +120,11 @@ def read_trip(text):
         trial = number(match.group(2), f"the trial of bisection step {step}")
         if abs(trial - (low + high) / 2) > 1e-9:
             raise CalibrationError(f"bisection step {step} tried {trial} V, off the middle of {low} V and {high} V")
+        # comp is high while the input lies below the trip
         if whole(match.group(3), f"comp of bisection step {step}", (0, 1)):
-            high = trial
-        else:
             low = trial
+        else:
+            high = trial
     trips = [TRIP_LINE.match(line.strip()) for line in text.splitlines()]
     trips = [match for match in trips if match]
     if len(trips) != 1:
@@ -145,7 +146,10 @@ def evaluate(text):
     if (sign, magnitude) != read_code(text):
         raise CalibrationError(f"the run converted with code {read_code(text)}, and its decisions give {(sign, magnitude)}")
     low, high, vref = read_trip(text)
-    offset = (low + high) / 2 / (vref / 256)
+
+    # The trial grounds every plate, so an input trip at x reads as an offset of -x, the sign
+    # that front_end_offset gives.
+    offset = -(low + high) / 2 / (vref / 256)
     signed_code = -magnitude if sign else magnitude
     return {"calibration_code": signed_code, "calibration_sign": sign, "calibrated_offset_signed_lsb": offset,
             "calibrated_offset_lsb": abs(offset)}

@@ -9,7 +9,8 @@ from kompensation import calibration
 CASE = Path(__file__).parent / "cases" / "calibration_log.txt"
 
 # The case's search takes sign 1 at zero and keeps 16, 4 and 1, so the code is -21; its
-# bisection closes on a trip between 0.5 and 0.53125 mV, 0.165 LSB at vref = 0.8 V.
+# bisection closes on an input trip between -0.53125 and -0.5 mV, an offset of +0.165 LSB at
+# vref = 0.8 V.
 
 
 def log():
@@ -21,7 +22,7 @@ def replaced(text, start, line):
 
 
 def negated(text):
-    """The same run with the trip mirrored to -0.5 mV and every bisection decision inverted."""
+    """The same run with the trip mirrored to +0.5 mV and every bisection decision inverted."""
     lines = []
     for line in text.splitlines():
         if line.startswith("bisection step"):
@@ -101,13 +102,13 @@ def test_garbled_comp_fails():
 
 
 def test_trip_at_the_edge_fails():
-    print("a trip that never left the top of the bisection must fail")
+    print("a trip that never left the bottom of the bisection must fail")
     lines = []
     low, high = -0.016, 0.016
     for step in range(10):
         middle = (low + high) / 2
         lines.append(f"bisection step {step}: trial {middle:.10g} V gives comp 0")
-        low = middle
+        high = middle
     lines.append(f"trip between {low:.10g} V and {high:.10g} V, vref 0.8 V")
     head = [line for line in log().splitlines() if not line.startswith(("bisection", "trip"))]
     with pytest.raises(calibration.CalibrationError, match="outside"):
