@@ -32,7 +32,7 @@ xbias ibias vbn vdd 0 bias
 * DAC and sub-DAC
 xdac top top_replica vin vref vcm sub sample top_en
 + ref_en4 ref_en3 ref_en2 ref_en1 ref_en0
-+ gnd_en4 gnd_en3 gnd_en2 gnd_en1 gnd_en0 sub_en vdd 0 cap_dac
++ gnd_en4 gnd_en3 gnd_en2 gnd_en1 gnd_en0 sub_en trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 cap_dac
 xrdac vref tap_en7 tap_en6 tap_en5 tap_en4 tap_en3 tap_en2 tap_en1 tap_en0 sub vdd 0 rdac
 
 * supplies, references and bias current
@@ -200,6 +200,13 @@ ven_tap0 tap0_source 0 dc {vdd} pwl(0 {vdd}
 + {tedge+11*tclk+tq-0.25n} {vdd} {tedge+11*tclk+tq+0.25n} 0
 + {tedge+19*tclk+tq-0.25n} 0 {tedge+19*tclk+tq+0.25n} {vdd})
 ven_tap1 tap1_source 0 dc 0
+ven_trim6 trim6_source 0 dc 0
+ven_trim5 trim5_source 0 dc 0
+ven_trim4 trim4_source 0 dc 0
+ven_trim3 trim3_source 0 dc 0
+ven_trim2 trim2_source 0 dc 0
+ven_trim1 trim1_source 0 dc 0
+ven_trim0 trim0_source 0 dc 0
 ven_tap2 tap2_source 0 dc 0 pwl(0 0
 + {tedge+11*tclk+tq-0.25n} 0 {tedge+11*tclk+tq+0.25n} {vdd}
 + {tedge+19*tclk+tq-0.25n} {vdd} {tedge+19*tclk+tq+0.25n} 0)
@@ -233,6 +240,13 @@ rtap4 tap4_source tap_en4 2k
 rtap5 tap5_source tap_en5 2k
 rtap6 tap6_source tap_en6 2k
 rtap7 tap7_source tap_en7 2k
+rtrim6 trim6_source trim6 2k
+rtrim5 trim5_source trim5 2k
+rtrim4 trim4_source trim4 2k
+rtrim3 trim3_source trim3 2k
+rtrim2 trim2_source trim2 2k
+rtrim1 trim1_source trim1 2k
+rtrim0 trim0_source trim0 2k
 
 * operating-point hints and solver
 * KLU serves this circuit. The comparator alone runs .noise, which KLU breaks, so it keeps the
@@ -248,6 +262,9 @@ set numdgt=10
 setplot const
 let taps = vector(8)
 let shares = vector(6)
+let trim_weights = vector(6)
+let trim_baseline = 0
+let release_strobes = vector(2)
 let strobes_low = vector(8)
 let strobes_high = vector(8)
 let bend_plates = vector(8)
@@ -347,11 +364,27 @@ ac lin 1 100k 100k
 let share = real(v(top) / v(sub))
 let shares[5] = share
 echo "sub-DAC unit: share $&share"
+alter ven_tap7 dc = 0
+alter ven_tap0 dc = $&vdd_level
+
+* step each trim bit alone, sign 0, and read how far top_replica moves against the top plate
+* With top_en low the delayed enable holds the bit's driver on, so its bottom plate follows vref.
+* vref also reaches the plates through the drivers' well and wiring with every bit off, so that
+* share is read first and taken off each bit's.
+ac lin 1 100k 100k
+let const.trim_baseline = real((v(top_replica) - v(top)) / v(vref)) * vref_level
+echo "trim baseline: $&trim_baseline V"
+foreach bit 5 4 3 2 1 0
+  alter ven_trim$bit dc = $&vdd_level
+  ac lin 1 100k 100k
+  let share = real((v(top_replica) - v(top)) / v(vref)) * vref_level - trim_baseline
+  let trim_weights[$bit] = share
+  echo "trim bit $bit: $&share V"
+  alter ven_trim$bit dc = 0
+end
 alter @vref[acmag] = 0
 
 * restore the sampling state, where every pwl source starts
-alter ven_tap7 dc = 0
-alter ven_tap0 dc = $&vdd_level
 alter ven_sub_en dc = 0
 alter ven_sample dc = $&vdd_level
 alter ven_top_en dc = $&vdd_level
@@ -387,6 +420,35 @@ while bend_step < 8
   let bend_plates[bend_step] = strobe
   let bend_step = bend_step + 1
 end
+
+* two calibration releases on the same circuit, one at each input
+* Every enable is held in the sampling state, so the bottom plates stay on the input, and the
+* plates are read just before the strobe one cycle after each release, as in a calibration step.
+* The second input is sampled for 2.1 cycles.
+alter @ven_sample[pwl] = [ 0 $&vdd_level 1e-6 $&vdd_level ]
+alter @ven_tap0[pwl] = [ 0 $&vdd_level 1e-6 $&vdd_level ]
+alter @ven_sub_en[pwl] = [ 0 0 1e-6 0 ]
+alter @ven_ref4[pwl] = [ 0 0 1e-6 0 ]
+alter @ven_ref3[pwl] = [ 0 0 1e-6 0 ]
+alter @ven_ref2[pwl] = [ 0 0 1e-6 0 ]
+alter @ven_ref1[pwl] = [ 0 0 1e-6 0 ]
+alter @ven_ref0[pwl] = [ 0 0 1e-6 0 ]
+alter @ven_gnd4[pwl] = [ 0 0 1e-6 0 ]
+alter @ven_gnd3[pwl] = [ 0 0 1e-6 0 ]
+alter @ven_gnd2[pwl] = [ 0 0 1e-6 0 ]
+alter @ven_gnd1[pwl] = [ 0 0 1e-6 0 ]
+alter @ven_gnd0[pwl] = [ 0 0 1e-6 0 ]
+alter @ven_tap2[pwl] = [ 0 0 1e-6 0 ]
+alter @ven_tap5[pwl] = [ 0 0 1e-6 0 ]
+alter @vin[pwl] = [ 0 $&vin_low 61e-9 $&vin_low 61.5e-9 $&vin_high ]
+alter @vclk[pwl] = [ 0 $&vdd_level 43.5e-9 $&vdd_level 44e-9 0 59.5e-9 0 60e-9 $&vdd_level 163.5e-9 $&vdd_level 164e-9 0 ]
+alter @ven_top_en[pwl] = [ 0 $&vdd_level 10.2e-9 $&vdd_level 10.7e-9 0 60.2e-9 0 60.7e-9 $&vdd_level 130.2e-9 $&vdd_level 130.7e-9 0 ]
+tran 1n 164n 0 5n
+let plate = v(top) - v(top_replica)
+meas tran strobe find plate at=43.5n
+let release_strobes[0] = strobe
+meas tran strobe find plate at=163.5n
+let release_strobes[1] = strobe
 
 * build the comparator alone, fed from 1 kohm sources onto plates of about the array's size
 * The paths of the header and the netlist come in as the variables header and netlist (ngspice -D).
@@ -477,6 +539,13 @@ foreach index 0 1 2 3 4 5 6 7
   print bend_code_$index bend_plate_$index
 end
 print vin_top vin_bottom
+foreach bit 5 4 3 2 1 0
+  let trim_weight$bit = trim_weights[$bit]
+  print trim_weight$bit
+end
+let release_low = release_strobes[0]
+let release_high = release_strobes[1]
+print release_low release_high
 print imbalance_converter imbalance_alone
 
 * leave offset out when the bisection never left one end of its range
