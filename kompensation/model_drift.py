@@ -56,15 +56,14 @@ def drift(image, room_path, end_paths, seed, noise=True):
     room = read_parameters(room_path)
     trim, room_offset = model_linearity.calibrated_offset(image, room_path, room, seed, "calibration_room", noise)
     print(f"trim {trim:+d} at {room['temp']:g} C leaves {room_offset:+.4f} LSB there")
-    still = model_linearity.still_input(room["vref"])
     offsets = {}
     for temp, path in end_paths.items():
         values = read_parameters(path)
         if abs(values["temp"] - temp) > 1e-6:
             raise DriftError(f"{path} holds temp {values['temp']:g} C, and {temp:g} C was expected")
-        offsets[temp] = model.offset_at_input_lsb(values, trim, still)
+        offsets[temp] = model.offset_at_input_lsb(values, trim, 0.0)
         print(f"with that trim at {temp:g} C: {offsets[temp]:+.4f} LSB "
-              f"({model.offset_at_input_lsb(values, 0, still):+.4f} LSB untrimmed)")
+              f"({model.offset_at_input_lsb(values, 0, 0.0):+.4f} LSB untrimmed)")
     return trim, offsets
 
 

@@ -69,10 +69,15 @@ def still_input(vref):
 
 
 def calibrated_offset(image, path, parameters, seed, name="calibration", noise=True):
-    """Trim that the controller finds on the model, and B7's offset at the input after it."""
+    """Trim that the controller finds on the model, and B7's offset at the input after it.
+
+    The offset is the trip referred to zero input. B7's switch error grows with the input (slope7)
+    while a release with the plates on the input does not show that part, so it stays after
+    calibration as a gain error of the transfer curve, which no offset trim removes.
+    """
     still = still_input(parameters["vref"])
     trim, _ = model.calibrate(image, path, [still], seed, noise, name)
-    return trim, model.offset_at_input_lsb(parameters, trim, still)
+    return trim, model.offset_at_input_lsb(parameters, trim, 0.0)
 
 
 def main():
@@ -106,7 +111,8 @@ def main():
         # Calibrate once from reset and refer the trip to the input
         print(f"calibrating on a still input at the centre of code {CALIBRATION_CODE}, noise on")
         trim, calibrated = calibrated_offset(image, folder / "parameters.txt", parameters, 2 * seed + 3)
-        untrimmed = model.offset_at_input_lsb(parameters, 0, still_input(vref))
+        untrimmed = model.offset_at_input_lsb(parameters, 0, 0.0)
+        at_still = model.offset_at_input_lsb(parameters, trim, still_input(vref))
     except (spice.SpiceError, block_parameters.ParameterError, model.ModelError, KeyError, ValueError) as problem:
         print(f"error: {problem}")
         return 1
@@ -119,6 +125,7 @@ def main():
               "dnl": dnl.tolist(), "inl": inl.tolist(), "worst_dnl": worst_dnl, "worst_inl": worst_inl,
               "sndr_db": sndr, "sine_samples": samples, "sine_cycles": cycles,
               "trim": trim, "calibrated_offset_lsb": calibrated, "untrimmed_offset_lsb": untrimmed,
+              "calibrated_trip_at_still_input_lsb": at_still,
               "characterisation_s": characterised - started, "draw_s": elapsed}
     (folder / "linearity.json").write_text(json.dumps(record))
     np.save(folder / "sine_codes.npy", sine_codes)
@@ -126,7 +133,8 @@ def main():
     print(f"worst DNL {worst_dnl:+.3f} LSB at the transition into code {int(np.argmax(np.abs(dnl))) + 1}")
     print(f"worst INL {worst_inl:+.3f} LSB at transition {int(np.argmax(np.abs(inl))) + 1}")
     print(f"SNDR over {samples} samples, {cycles} cycles")
-    print(f"trim {trim:+d}: B7 offset at the input {untrimmed:+.4f} LSB untrimmed, {calibrated:+.4f} LSB calibrated")
+    print(f"trim {trim:+d}: B7 offset at the input {untrimmed:+.4f} LSB untrimmed, {calibrated:+.4f} LSB calibrated, "
+          f"B7 trip at the still input {at_still:+.4f} LSB calibrated")
     print(f"draw took {elapsed:.1f} s")
     print(f"dnl_lsb = {abs(worst_dnl):.4f}")
     print(f"inl_lsb = {abs(worst_inl):.4f}")
