@@ -40,4 +40,13 @@ xreg clk comp vdd 0 0 vdd vdd q sky130_fd_sc_hd__dfrtp_1
 .meas tran n_minus find v(xdut.pre_n) at={tedge+5.5*tclk-0.5n}
 .meas tran gain param='((p_plus-n_plus)-(p_minus-n_minus))/(2*step)'
 
+* read them again 0.5 ns into the same strobes, while the latch integrates
+* The latch's turn-on kicks both outputs up and shrinks their difference for a few hundred ps. This
+* figure is printed beside the row, which keeps the settled reading above.
+.meas tran p_strobed find v(xdut.pre_p) at={tedge+2.5*tclk+0.5n}
+.meas tran n_strobed find v(xdut.pre_n) at={tedge+2.5*tclk+0.5n}
+.meas tran p_minus_strobed find v(xdut.pre_p) at={tedge+5.5*tclk+0.5n}
+.meas tran n_minus_strobed find v(xdut.pre_n) at={tedge+5.5*tclk+0.5n}
+.meas tran gain_strobed param='((p_strobed-n_strobed)-(p_minus_strobed-n_minus_strobed))/(2*step)'
+
 .end

@@ -24,19 +24,19 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {input pair, matched to M1} 460 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M3 L=2 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M3 L=2 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l9 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {tail, 3.5 x the bias diode for 17.5 uA, which keeps the comparator within 45 uW with the larger latch} 260 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M4 L=6 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail, 3.75 x the bias diode for 18.75 uA, which keeps the comparator within 45 uW} 260 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M4 L=4 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l14 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l15 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {diode load from vdd, W/L 0.2 sets a gain of about 6 and puts the output near 0.4 V at the slow corner, which leaves the pair 0.2 V of drain headroom, 7.2 um2 for 0.21 mV a device at the input} 60 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M5 L=6 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {diode load from vdd, W/L 0.3 sets a gain of about 5.5 and keeps the output near 0.5 V at the slow corner, 4.8 um2 for 0.23 mV a device at the input, longer loads raise the gain but lose the decision after 200 mV at ff_1v89_85C} 60 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M5 L=4 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 -170 0 0 {name=l19 sig_type=std_logic lab=pre_p}
@@ -48,25 +48,25 @@ C {devices/lab_pin.sym} 1180 -400 0 0 {name=l22 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 1220 -430 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 -400 0 0 {name=l24 sig_type=std_logic lab=vdd}
 T {strobe switch, on while clk is low, narrow so the latch tail rises slowly and kicks the top plate less} 1260 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=M7 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=M7 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -170 0 0 {name=l25 sig_type=std_logic lab=mid_p}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l26 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 1020 -230 0 0 {name=l27 sig_type=std_logic lab=latch_tail}
 C {devices/lab_pin.sym} 1020 -200 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {latch input, LVT PMOS because pfet_01v8 gives 5 to 7 ns at the slow corner even on a 0.4 V preamp output, 20 um2 for 0.37 mV a device at the input behind the preamp gain} 1060 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -200 0 0 {name=M8 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {latch input, LVT PMOS because the preamp output sits near 0.5 V (pfet_01v8 gives 7 ns at the slow corner), 16 um2 for 0.53 mV, larger loads the preamp too slowly to recover from 200 mV} 1060 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -200 0 0 {name=M8 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -170 0 0 {name=l29 sig_type=std_logic lab=mid_n}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l30 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 1420 -230 0 0 {name=l31 sig_type=std_logic lab=latch_tail}
 C {devices/lab_pin.sym} 1420 -200 0 0 {name=l32 sig_type=std_logic lab=vdd}
 T {latch input, matched to M7} 1460 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M9 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M9 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l33 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l34 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l35 sig_type=std_logic lab=mid_p}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {cross-coupled PMOS, wide to cut its offset share, minimum length for speed, 6 um for 0.19 mV a device at the input} 1060 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M10 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {cross-coupled PMOS, wide to cut its offset share, minimum length for speed, 8 um costs 0.5 ns at the slow corner} 1060 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M10 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l37 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l38 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l39 sig_type=std_logic lab=mid_n}

@@ -1,8 +1,8 @@
 # Comparator layout
 
 set output build/layout/comparator.gds
-set left -13.5
-set right 13.5
+set left -11.0
+set right 11.0
 set gap 0.35
 
 # Note where the generator puts gate contacts beyond the diffusion
@@ -121,9 +121,9 @@ set rail0 0.0
 rail vss $rail0
 
 # Draw the tail source M3
-# The 28 um device is drawn as four fingers of 7 um, which stay in the model's
+# The 30 um device is drawn as four fingers of 7.5 um, which stay in the model's
 # widest bin. Strips 0, 2 and 4 are vss and drop to the rail below.
-set tail_half 3.5
+set tail_half 3.75
 lassign [above [expr {$rail0 + 0.265 + $gap}] $nfet 0 0 w [expr {2 * $tail_half}] l 2 nf 4 botc 0] tail_y tail_top
 foreach x {-4.58 0 4.58} {
     wire m1 $x $rail0 [expr {$tail_y - $tail_half + 0.2}]
@@ -197,26 +197,23 @@ foreach x {-2.29 2.29} {
 }
 
 # Draw the diode loads M4 and M5 with a dummy at each end
-# Each load is one finger of 1.2 um by 6 um, as in the schematic, and a split
+# Each load is one finger of 1.2 um by 4 um, as in the schematic, and a split
 # into two 0.6 um fingers would move it to another model bin. The two are
 # therefore mirrored about the axis around their shared vdd drain, not
 # interleaved.
 set rail2 [expr {$pair_top + $gap + 0.265}]
 rail vss $rail2
-set load_length 6
-set load_pitch [expr {$load_length + 0.29}]
-set load_outer [expr {2 * $load_pitch}]
-lassign [above [expr {$rail2 + 0.265 + $gap}] $nfet 0 0 w 1.2 l $load_length nf 4] load_y load_top
+lassign [above [expr {$rail2 + 0.265 + $gap}] $nfet 0 0 w 1.2 l 4 nf 4] load_y load_top
 
 # Tie diode gates to the drain, dummy gates to the sources
 rect m1 -0.3 [expr {$load_y + 0.4}] 0.3 [expr {$load_y + 0.99}]
-rect m1 [expr {-$load_outer - 0.115}] [expr {$load_y - 0.99}] [expr {-$load_outer + 0.38}] [expr {$load_y - 0.5}]
-rect m1 [expr {$load_outer - 0.38}] [expr {$load_y - 0.99}] [expr {$load_outer + 0.115}] [expr {$load_y - 0.5}]
+rect m1 -8.695 [expr {$load_y - 0.99}] -8.2 [expr {$load_y - 0.5}]
+rect m1 8.2 [expr {$load_y - 0.99}] 8.695 [expr {$load_y - 0.5}]
 
 # Join the sources to pre_n and pre_p
-track $load_y [expr {-$load_outer}] [expr {-$load_pitch}]
-track $load_y $load_pitch $load_outer
-foreach x [list [expr {-$load_outer}] [expr {-$load_pitch}] $load_pitch $load_outer] {
+track $load_y -8.58 -4.29
+track $load_y 4.29 8.58
+foreach x {-8.58 -4.29 4.29 8.58} {
     via1 $x $load_y
 }
 via2 [expr {-$pre_x}] $load_y
@@ -232,17 +229,16 @@ rail vss $rail3
 set well_bottom [expr {$rail3 + 0.665}]
 set rail4 [expr {$well_bottom + 0.45}]
 rail vdd $rail4
-set latch_half 10.0
-lassign [reach $pfet_lvt 0 w [expr {2 * $latch_half}] l 1 nf 2 topc 0] latch_in_bottom latch_in_top
+lassign [reach $pfet_lvt 0 w 16 l 1 nf 2 topc 0] latch_in_bottom latch_in_top
 set latch_in_y [expr {$rail4 + 0.265 + $gap - $latch_in_bottom}]
-device $pfet_lvt 0 $latch_in_y 0 w [expr {2 * $latch_half}] l 1 nf 2 topc 0
+device $pfet_lvt 0 $latch_in_y 0 w 16 l 1 nf 2 topc 0
 
 # Run the load drain up the axis to vdd
 wire m2 0 $load_vdd_y $rail4 0.28
 via1 0 $rail4
 
 # Run pre_n and pre_p to the latch gates
-set latch_gate_y [expr {$latch_in_y - $latch_half - $pmos_contact}]
+set latch_gate_y [expr {$latch_in_y - 8.0 - $pmos_contact}]
 foreach side {-1 1} {
     set x [expr {$side * $pre_x}]
     via2 $x $latch_gate_y
@@ -257,9 +253,8 @@ foreach side {-1 1} {
 set cross_x 3.2
 set out_x 4.2
 set mid_x 2.2
-set cross_half 3.0
-device $pfet [expr {-$cross_x}] $latch_in_y 0 w [expr {2 * $cross_half}] l 0.15 nf 1
-device $pfet $cross_x $latch_in_y 0 w [expr {2 * $cross_half}] l 0.15 nf 1
+device $pfet [expr {-$cross_x}] $latch_in_y 0 w 5 l 0.15 nf 1
+device $pfet $cross_x $latch_in_y 0 w 5 l 0.15 nf 1
 foreach side {-1 1} {
     set inner [expr {$side * ($cross_x - 0.22)}]
     set outer [expr {$side * ($cross_x + 0.22)}]
@@ -268,21 +263,21 @@ foreach side {-1 1} {
     via1 $outer $latch_in_y
     track $latch_in_y $outer [expr {$side * $out_x}]
     via2 [expr {$side * $out_x}] $latch_in_y
-    set link_y [expr {$latch_in_y + $side * ($cross_half + $pmos_contact + 0.1)}]
+    set link_y [expr {$latch_in_y + $side * (2.5 + $pmos_contact + 0.1)}]
     via1 [expr {$side * $cross_x}] $link_y
     track $link_y [expr {$side * $cross_x}] [expr {-$side * $out_x}]
     via2 [expr {-$side * $out_x}] $link_y
 
     # Widen the unused gate contact to the least metal1 area
-    set spare_y [expr {$latch_in_y - $side * ($cross_half + $pmos_contact)}]
+    set spare_y [expr {$latch_in_y - $side * (2.5 + $pmos_contact)}]
     rect m1 [expr {$side * $cross_x - 0.145}] [expr {$spare_y - 0.165}] [expr {$side * $cross_x + 0.145}] [expr {$spare_y + 0.165}]
 }
-set link_low [expr {$latch_in_y - $cross_half - $pmos_contact - 0.1}]
+set link_low [expr {$latch_in_y - 2.92}]
 
 # Draw the strobe M6, turned to face latch_tail with its drain
 set strobe_y [expr {$latch_in_y + $latch_in_top + $gap + 0.545}]
 device $pfet 0 $strobe_y 90 w 0.84 l 0.15 nf 1
-wire m1 0 [expr {$latch_in_y + $latch_half - 0.2}] [expr {$strobe_y - 0.2}]
+wire m1 0 [expr {$latch_in_y + 7.8}] [expr {$strobe_y - 0.2}]
 via1 -0.74 $strobe_y
 track $strobe_y -0.74 0
 via2 0 $strobe_y
