@@ -121,19 +121,18 @@ set rail0 0.0
 rail vss $rail0
 
 # Draw the tail source M3
-# The 30 um device is drawn as four fingers of 7.5 um, which stay in the model's
+# The 32 um device is drawn as four fingers of 8 um, which stay in the model's
 # widest bin. Strips 0, 2 and 4 are vss and drop to the rail below.
-set tail_half 3.75
-lassign [above [expr {$rail0 + 0.265 + $gap}] $nfet 0 0 w [expr {2 * $tail_half}] l 2 nf 4 botc 0] tail_y tail_top
+lassign [above [expr {$rail0 + 0.265 + $gap}] $nfet 0 0 w 8 l 2 nf 4 botc 0] tail_y tail_top
 foreach x {-4.58 0 4.58} {
-    wire m1 $x $rail0 [expr {$tail_y - $tail_half + 0.2}]
+    wire m1 $x $rail0 [expr {$tail_y - 3.8}]
 }
 set tail_track [expr {$tail_y + 2.0}]
 track $tail_track -2.29 2.29
 foreach x {-2.29 2.29} {
     via1 $x $tail_track
 }
-set vbn_y [expr {$tail_y + $tail_half + $nmos_contact}]
+set vbn_y [expr {$tail_y + 4.0 + $nmos_contact}]
 track $vbn_y -3.435 3.435
 foreach x {-3.435 -1.145 1.145 3.435} {
     via1 $x $vbn_y
@@ -145,8 +144,7 @@ foreach x {-3.435 -1.145 1.145 3.435} {
 # every terminal.
 set rail1 [expr {$tail_top + $gap + 0.265}]
 rail vss $rail1
-set pair_half 6.0
-lassign [above [expr {$rail1 + 0.265 + $gap}] $nfet 0 0 w [expr {2 * $pair_half}] l 1.5 nf 10] pair_y pair_top
+lassign [above [expr {$rail1 + 0.265 + $gap}] $nfet 0 0 w 6 l 1.5 nf 10] pair_y pair_top
 proc strip {j} { return [expr {($j - 5) * 1.79}] }
 proc finger {i} { return [expr {($i - 4.5) * 1.79}] }
 
@@ -159,8 +157,8 @@ foreach dy {-2.0 2.0} {
 }
 
 # Tie the dummy gates to their outer strips
-rect m1 [expr {[strip 0] - 0.115}] [expr {$pair_y + $pair_half - 0.2}] [finger 0] [expr {$pair_y + $pair_half + 0.39}]
-rect m1 [finger 9] [expr {$pair_y + $pair_half - 0.2}] [expr {[strip 10] + 0.115}] [expr {$pair_y + $pair_half + 0.39}]
+rect m1 [expr {[strip 0] - 0.115}] [expr {$pair_y + 2.8}] [finger 0] [expr {$pair_y + 3.39}]
+rect m1 [finger 9] [expr {$pair_y + 2.8}] [expr {[strip 10] + 0.115}] [expr {$pair_y + 3.39}]
 
 # Join the drains on mirrored tracks
 set pre_n_y [expr {$pair_y + 0.7}]
@@ -178,8 +176,8 @@ via2 [expr {-$pre_x}] $pre_n_y
 via2 $pre_x $pre_p_y
 
 # Route inp along the top and inn along the bottom
-set inp_y [expr {$pair_y + $pair_half + $nmos_contact}]
-set inn_y [expr {$pair_y - $pair_half - $nmos_contact}]
+set inp_y [expr {$pair_y + 3.0 + $nmos_contact}]
+set inn_y [expr {$pair_y - 3.0 - $nmos_contact}]
 track $inp_y [finger 1] [finger 8]
 track $inn_y [finger 1] [finger 8]
 foreach i {1 2 7 8} {
