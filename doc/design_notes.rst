@@ -62,6 +62,41 @@ Offset sigma above the 1.0 mV design target
    this pair needs more preamp gain-bandwidth than the 36 uW tail gives, a faster top plate, or
    trim.
 
+Offset sigma toward the 0.8 mV design target
+   The comparator was reworked for an untrimmed sigma of 0.8 mV, and three attempts were recorded
+   on the extracted block before it went back to the sizes above (commit c6aade9). Gate-shift runs
+   on the extracted netlist (each device's gate moved by 5 mV, the trip found by the offset bench's
+   bisection, scaled by the kit's mismatch for that device) put the design at 1.22 mV, with the
+   pair at 0.79 mV, the latch input at 0.77, the cross-coupled PMOS at 0.39 and the loads at 0.35.
+
+   * Pair 48/1.5, loads 1.2/6, tail 17.5 uA, latch input 20/1, cross-coupled PMOS 6/0.15 (commit
+     55a9e25): 0.879 mV over 40 draws at tt, gain 6.0, but the +1 mV decision after -200 mV was
+     wrong at all three corners on the extracted layout.
+   * Loads 1.2/5, latch input 16/1, cross-coupled PMOS 5 um, tail 18.75 uA (not committed): about
+     0.95 mV by gate shift, 3.02 ns at ss_1v71_m40C, and a wrong decision at ff_1v89_85C.
+   * Only the pair doubled to 48/1.5 with 18.75 uA of tail (commit 89d39a2): 1.142 mV over 40
+     draws at tt, and dac_settling_hot rose to 0.156 LSB. The larger pair lowered the attenuation
+     a from 0.834 to 0.767 and raised alpha from 0.086 to 0.140, so the offset referred to the
+     input did not improve.
+
+   An equaliser across the preamp outputs, on from the decision to the next rising edge, sped the
+   recovery but put dac_settling_hot at 0.29 LSB on the schematic. Within the 45 uW budget, more
+   gain or a larger latch input slows the recovery from 200 mV of history, and a larger pair costs
+   attenuation, so the untrimmed row stays listed and the offset is removed by calibration.
+
+Lost decision after 200 mV of history on the extracted layout
+   The first attempt above passed on the schematic and lost the +1 mV decision once extracted.
+   During a -200 mV trial the starved load side rises to about 1.04 V and slews back at 8.75 uA
+   into the larger output capacitance of the wider pair, the larger latch input and the longer
+   load, and at the strobe the outputs still stood at -6.7 mV. Adding 25 to 40 fF to each preamp
+   output of the schematic reproduced it, so schematic candidates are now screened with 40 fF on
+   each preamp output.
+
+Forty draws cannot rank close designs
+   On the same seeds the sets read 0.999 mV for the present design and 1.142 mV for the doubled
+   pair, while the gate shifts gave 1.22 and 1.03 mV. Designs this close are compared by their
+   gate-shift sensitivities, and the 40-draw figure is taken only as the row's reading.
+
 Capacitor DAC
 -------------
 
@@ -147,6 +182,15 @@ Comparator recovery seen on the top plate
 Bench measure of a node difference
    In a sign-off deck, ``.meas ... find v(top,vcm)`` gave "no such vector" and voided the run. The
    benches take two ``find`` measures and a ``param`` difference.
+
+Trim read at vref failed at the slow corner
+   The first calibration bench calibrated and took the trip with the input at vref. At
+   ss_1v71_m40C the calibrated offset was -0.13 to -0.32 LSB on nine draws, while tt and ff stayed
+   within 0.055 LSB (commit 415ea44). Untrimmed, the slow corner's offset moves from -0.005 LSB at
+   0.4 V to -0.135 LSB at 0.8 V, because B7's switch error grows with the input there, and a
+   release with the plates left on the input cannot see that part. The bench now takes the trip on
+   a trial that grounds every plate with the input near ground, the offset of the transfer curve,
+   and the input-dependent part is a gain error that no offset trim removes.
 
 SAR controller
 --------------
@@ -284,6 +328,17 @@ Front-end offset bench cut to ten steps
    0.035 LSB against 0.032 with fourteen.
 
 
+Trim step read at half its size
+   The trim bench started as a copy of front_end_offset, which ties cap_dac's vref pin to the trial
+   level of 0.4 V, and the trim's drivers step from that pin. The trim bench drives the pin from
+   the real vref and runs a true B7 trial.
+
+Results lost between transients
+   In the calibration bench, vectors assigned in one transient's plot were gone after the next
+   transient, ``compose`` read a leading minus as a subtraction, and ``alter @source[pwl]`` inside
+   ``foreach`` did not substitute. Results are kept in the const plot, and each alter is written
+   out.
+
 Layout
 ------
 
@@ -345,6 +400,21 @@ Transient tolerances of adc_dc
    at tt costs about 22 min of CPU on the extracted core (24 min 41 s of wall time on a loaded
    machine), above the 15 min aim. About 65 % of the time points fall within 50 ps of the clock
    edges.
+
+Trim step lost on extraction
+   The trim step fell 9 % from the schematic to the extracted layout, the bit weights were off by
+   up to 4 %, and the two zero codes differed by 0.007 LSB, because trim_x's metal5 riser ran over
+   the bit slices and picked up the drive and trim_step lines. The riser now runs beside the
+   slices, and C_couple went from 2.3 to 2.4 um to bring the step back to 0.045 LSB.
+
+Trim rows shorted and too close
+   The first drawn trim shorted trim_step to vss where slots of the two row groups met at the same
+   x, had metal3 spacing errors where slice slots crossed the lower rows, short via1 enclosures on
+   the 0.42 um devices, metal3 corner spacing between port via stacks, and bit bottoms shorted by a
+   bus order written top-down but built bottom-up. The slice grid is offset by 0.1 um with a
+   channel between the groups, via1 is at least 0.32 um tall, the ports sit on a 0.43 um pitch and
+   the tracks on 0.85 um, and the bus order runs from the bottom. In Magic Tcl, ``trim[6]`` inside
+   ``[list]`` is taken as a command and must be escaped.
 
 Model
 -----
@@ -433,6 +503,25 @@ B6 not settled after a large B7 decision at 85 C
    corner and 85 C, and the recovery couples back through the input pair onto top more than onto
    top_replica. No mend is in yet. The preamp is reworked with the offset trim, and the row
    dac_settling_hot stands open until then.
+
+Trim weights with the reference's coupling
+   The trim weights from .ac held a share coupled from vref through the drivers' well and wiring,
+   about 7.7 uV with every bit off. The deck measures that share and takes it from each weight.
+   Against the transient bench, bit 0 still reads about 8 % high (about 0.004 LSB), which is not
+   explained.
+
+Release pass that reloaded the models
+   The release pass first built a second circuit in the block-parameter deck, which reloaded the
+   models and cost 4.7 s a draw. It now alters the sources of the deck's own circuit, which also
+   keeps the same mismatch draw.
+
+Calibrated offset read at mid-scale
+   The model's first calibrated-offset figure took B7's trip at the mid-scale input it calibrated
+   on, and read 0.108 and 0.125 LSB on two draws at tt. The residue after calibration is
+   (release_error - error7) + (release_slope - slope7) vin, and slope7 is about -0.56 mV/V at the
+   comparator at tt, so the figure held about 0.1 LSB of gain error at mid-scale. The figure is now
+   referred to zero input as the transistor calibration bench takes it, and the trip at the still
+   input is logged beside it.
 
 Build
 -----
