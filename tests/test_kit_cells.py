@@ -53,24 +53,63 @@ endmodule
 """
 
 
-def test_behavioural_bodies_match_the_kit(tmp_path):
+BUFFER_BENCH = """
+`timescale 1ns / 1ps
+
+module buffer_tb;
+
+    logic in = 1'b0;
+    logic out, kit_out;
+    logic [4:0] levels = 5'b10110;
+    int mismatches = 0;
+
+    buffer copy (.in, .out);
+    sky130_fd_sc_hd__buf_1 kit (.A(in), .X(kit_out));
+
+    initial begin
+        // Step through both levels and back
+        for (int i = 0; i < 5; i++) begin
+            in = levels[i];
+            #1;
+            if (out !== kit_out || out !== in) mismatches++;
+        end
+        $display("mismatches = %0d", mismatches);
+        $finish;
+    end
+
+endmodule
+"""
+
+
+def run_beside_kit(tmp_path, top, bench):
+    """Compile a bench with the RTL and the kit's functional models, run it, and return its output."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} not found")
-    bench = tmp_path / "kit_cells_tb.sv"
-    bench.write_text(BENCH)
-    image = tmp_path / "kit_cells.vvp"
+    source = tmp_path / f"{top}.sv"
+    source.write_text(bench)
+    image = tmp_path / f"{top}.vvp"
 
     # Compile the RTL beside the kit's functional models
-    print("compiling clock_gate and complement_flop beside the kit's models")
-    command = ["iverilog", "-g2012", "-Wno-timescale", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "kit_cells_tb",
+    command = ["iverilog", "-g2012", "-Wno-timescale", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", top,
                "-o", str(image), str(ROOT / "rtl" / "sar_logic.sv"), str(KIT_VERILOG / "primitives.v"),
-               str(KIT_VERILOG / "sky130_fd_sc_hd.v"), str(bench)]
+               str(KIT_VERILOG / "sky130_fd_sc_hd.v"), str(source)]
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
 
-    # Drive both with the same random inputs
-    print(f"comparing outputs over {STEPS} random steps")
+    # Run and require a clean finish
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert "mismatches = 0" in result.stdout, result.stdout
+    return result.stdout
+
+
+def test_behavioural_bodies_match_the_kit(tmp_path):
+    print(f"comparing clock_gate and complement_flop with the kit's models over {STEPS} random steps")
+    output = run_beside_kit(tmp_path, "kit_cells_tb", BENCH)
+    assert "mismatches = 0" in output, output
+
+
+def test_buffer_body_matches_the_kit(tmp_path):
+    print("comparing buffer with the kit's buf_1 on both levels")
+    output = run_beside_kit(tmp_path, "buffer_tb", BUFFER_BENCH)
+    assert "mismatches = 0" in output, output
