@@ -266,6 +266,17 @@ The trim search loaded comp with nine more gates
 Whole converter
 ---------------
 
+Power of the calibration logic
+   The calibrated mode raised the power at tt from 119.8 to 128.4 uW (``signoff sim
+   signoff/adc.toml adc_dc --corner tt`` at 351b245 on a probe copy of the converter with a
+   zero-volt source in each block's supply). The controller went from 41.5 to 48.6 uW, because its
+   third clock gate and the calibrating flip-flop run on the free clock and the conversion
+   registers now also drive the calibration logic's gates. The clock buffer went from 6.8 to
+   7.4 uW with those two clock loads, and cap_dac's drivers from 3.4 to 4.4 uW, because the
+   trim's delayed top_en and sign mux switch twice a conversion. The comparator (45.4 uW), the
+   strobe gate (1.5 uW), the bias branch (9.0 uW) and vref (12.1 uW) did not move. The total stays
+   within the specification's 200 uW and is 8.4 uW above the design's 120 uW.
+
 Transient time of adc_dc
    The first adc_dc run at tt, with a 0.1 ns print step and the default solver, took 24 min 48 s
    of CPU before it was stopped. ngspice caps its internal step at the print step, so the step is
@@ -522,6 +533,17 @@ Calibrated offset read at mid-scale
    comparator at tt, so the figure held about 0.1 LSB of gain error at mid-scale. The figure is now
    referred to zero input as the transistor calibration bench takes it, and the trip at the still
    input is logged beside it.
+
+Draw check too tight away from 27 C
+   In the fresh-clone CI run of 351b245, model_drift stopped on two of its 40 draws at -40 C, where
+   the deck's check found the comparator alone at -9.9922 mV of preamp imbalance against
+   -10.0059 mV in the converter and took it for another mismatch draw. Over the 118 decks of that
+   run the two circuits of one draw parted by up to 0.2 % of the imbalance at -40 C (15.8 uV at
+   11.7 mV), about the operating point's default relative tolerance of 1e-3, while another draw
+   differs by millivolts. The check was widened from 10 uV to 10 uV plus 0.5 % of the imbalance.
+   A hand run of that deck with reltol at 1e-6 brought the two circuits within 1 pV of each other
+   but read another imbalance and offset, whose ratio no longer matched the preamp's gain, so the
+   deck's tolerances were left as they are.
 
 Build
 -----

@@ -7,7 +7,7 @@ taken or the reason for none, and the test or run that covers it. The second tab
 from a later reading of the plan and the specification, each checked here by the shortest
 simulation that would show it. The figures in the failing cases are the hand calculations of the
 reviews, not simulations. The third and fourth tables hold the cases found on the first cut and
-on the extracted converter.
+on the extracted converter, and the fifth those found on the plan for the column macro.
 
 First review
 ------------
@@ -213,8 +213,8 @@ Fourth review
 
 The fourth table holds the cases found on the extracted converter, with its model, its logic bench
 and its four faults, and on the plan for a column of 64 converters with an offset trim, a
-calibrated mode and a power-down mode. Cases marked open are built with the calibrated mode, the
-power-down mode and the column's rails, which come after the changes closed here.
+calibrated mode and a power-down mode. Cases marked open are built with the power-down mode and
+the column's rails, which come after the changes closed here.
 
 .. list-table::
    :header-rows: 1
@@ -230,10 +230,12 @@ power-down mode and the column's rails, which come after the changes closed here
        1.15 mV at ff, so the 1.5 LSB code row sits about three sigma out at ff, and about one
        64-column array in seven holds a converter that reads two codes off untrimmed.
      - serious
-     - A calibrated mode with an offset trim set after reset, and an untrimmed design sigma of
-       0.8 mV.
-     - Open. The offset after calibration on the model and on transistors, and comparator_offset
-       on 40 draws at every corner.
+     - A calibrated mode with a charge-ratio trim on top_replica set after reset (step about
+       0.045 LSB, range about 2.7 LSB each way), and an untrimmed design sigma of 0.8 mV.
+     - calibrated_offset_model (at most 0.069 LSB on 100 draws a corner) and calibrated_offset
+       (at most CT_MAX LSB on three transistor draws a corner), run N. The untrimmed sigma stays
+       at 0.999, 1.00 and 1.15 mV after three recorded attempts, and that case stays open in
+       signoff/pending.
    * - DR-20
      - The ring's bottom-plate network was sized behind exactly 1 kohm. Behind 100 ohm the
        systematic offset at the input is +0.19 LSB, twice its row, and a column's source is a
@@ -241,7 +243,9 @@ power-down mode and the column's rails, which come after the changes closed here
      - serious
      - Calibration through a real release behind the column's own source. The untrimmed row stays
        at the specification's 1 kohm.
-     - Open. The calibration bench at 1 kohm and at the lowest and highest allowed source.
+     - The calibration bench behind 1 kohm, 100 ohm and 3.1 kohm, the highest source that settles
+       a full-scale step to 0.5 LSB at the slow corner: at most CT_MAX, 0.025 and 0.015 LSB,
+       run N.
    * - DR-21
      - The latch fires on the falling clock edge with every flip-flop's master, and the array's
        ground returns share vss with the logic, so 1 mV of bounce can shift a decision by up to
@@ -304,12 +308,15 @@ power-down mode and the column's rails, which come after the changes closed here
        depends on the source.
      - serious
      - Each calibration step is a real release with the bottom plates on vin.
-     - Open. The calibration bench at three source impedances.
+     - logic_bench checks the step's release, strobe and restore edges. The calibration bench at
+       three source impedances, run N.
    * - DR-29
      - A trim step of 0.1 LSB against a 0.1 LSB row, with 0.115 LSB of decision noise at ff.
      - serious
-     - A step of at most 0.05 LSB and about 32 counted decisions at the final code.
-     - Open. The offset after calibration on 100 model draws a corner.
+     - A step of at most 0.05 LSB, and after the coarse search ten one-code steps and 47 steps
+       that move one code only after eight net votes.
+     - trim_step and trim_step_mean at every corner, and calibrated_offset_model with the
+       comparator's noise on 100 draws a corner, run N.
    * - DR-30
      - Power-down could not reach 100 nA with the bench's bias source and the kit cells' leakage,
        and a stopped bias restarts too slowly.
@@ -322,10 +329,61 @@ power-down mode and the column's rails, which come after the changes closed here
      - The CPU budget was half the real figure.
      - serious
      - Transistor calibration on three draws a corner, statistics from the model.
-     - Open. The fresh-clone CI time.
+     - Fifteen transistor calibrations of about 1.5 minutes each, 40 model drift draws. The
+       fresh-clone ``.ci/run`` took 90 min 7 s (run N); ci_time stays open.
    * - DR-32
      - A 10 kohm source does not settle a full-scale step in the two sampling cycles.
      - serious
      - The README states the highest source impedance that settles to 0.5 LSB at the slow
        corner.
      - Open. A full-scale step at that impedance at the slow corner.
+
+Fifth review
+------------
+
+The fifth table holds the cases found on the plan for the column macro, read against the landed
+converter. They are built with the macro and stay open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-33
+     - The benches that drive cap_dac's enables could not run on a flat extracted macro, whose
+       enables are the routed controller's outputs, and the block-parameter deck would describe
+       another circuit than the one that converts.
+     - serious
+     - The macro is drawn as analog_core and the routed controller. Every bench that drives the
+       enables, and the block-parameter deck, instantiates analog_core.
+     - Open. The converter benches and the model's parameters on analog_core's extraction.
+   * - DR-34
+     - A routed controller with port buffers and a clock tree would grow adc_dc by 45 to 115 %.
+     - serious
+     - The flow takes the synthesised netlist with DONT_BUFFER_PORTS = 1, and one adc_dc at the
+       slow corner is timed on it first.
+     - Open. The adc_dc time at each corner.
+   * - DR-35
+     - comp, the strobe and top_en run past this macro's ring and the neighbour's, and 0.2 fF from
+       comp onto top_replica is 0.14 LSB of the code's sign.
+     - serious
+     - Those lines between vss walls under a vss cover, a vss guard along cap_dac, and an array of
+       three abutted macros.
+     - Open. Coupling onto each macro's own and its neighbours' plates at most 0.02 fF.
+   * - DR-36
+     - The array's ground returns and the controller's current would share the DAC's reference
+       ground.
+     - serious
+     - A reference ground vrefn for the array's and the string's returns, apart from vss.
+     - Open. The rail-shift row with vrefn and vss fed apart, LVS of the macro.
+   * - DR-37
+     - The 64 strings' current drops vref by about 6 mV along a thin strap, and a LEF of drawn metal
+       only leaves the plates open to an integrator's straps.
+     - serious
+     - Metal5 feed pins inside the outline, a stated column grid with its vref drop, and a LEF that
+       obstructs metal1 to metal5.
+     - Open. The README's grid with its drop, the macro's LEF.

@@ -33,8 +33,8 @@ FIGURES = (["vref", "vcm", "temp"] + CAPACITORS + ["csub", "ctop", "creplica", "
 
 # The comparator built alone in the deck must hold the converter comparator's mismatch draw. Its
 # preamplifier imbalance at equal inputs differs by millivolts between two draws. Between the two
-# circuits of one draw it differs by a few nV at 27 C, but by up to 0.2 % of itself at -40 C, where
-# the two operating points part slightly, so the bound grows with the imbalance.
+# circuits of one draw it differs by a few nV at 27 C, but by up to 0.2 % of itself at -40 C, about
+# the operating point's relative tolerance, so the bound grows with the imbalance.
 IMBALANCE_TOLERANCE = 10e-6
 IMBALANCE_SHARE = 0.005
 
