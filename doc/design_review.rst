@@ -233,7 +233,7 @@ the column's rails, which come after the changes closed here.
      - A calibrated mode with a charge-ratio trim on top_replica set after reset (step about
        0.045 LSB, range about 2.7 LSB each way), and an untrimmed design sigma of 0.8 mV.
      - calibrated_offset_model (at most 0.069 LSB on 100 draws a corner) and calibrated_offset
-       (at most CT_MAX LSB on three transistor draws a corner), run N. The untrimmed sigma stays
+       (at most 0.065 LSB on three transistor draws a corner), run N. The untrimmed sigma stays
        at 0.999, 1.00 and 1.15 mV after three recorded attempts, and that case stays open in
        signoff/pending.
    * - DR-20
@@ -244,7 +244,7 @@ the column's rails, which come after the changes closed here.
      - Calibration through a real release behind the column's own source. The untrimmed row stays
        at the specification's 1 kohm.
      - The calibration bench behind 1 kohm, 100 ohm and 3.1 kohm, the highest source that settles
-       a full-scale step to 0.5 LSB at the slow corner: at most CT_MAX, 0.025 and 0.015 LSB,
+       a full-scale step to 0.5 LSB at the slow corner: at most 0.065, 0.025 and 0.015 LSB,
        run N.
    * - DR-21
      - The latch fires on the falling clock edge with every flip-flop's master, and the array's

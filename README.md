@@ -71,7 +71,7 @@ commit given.
 | Smallest rise between trim codes in order, LSB (own row trim_monotonic) | at least 0.01 | 0.040 | 0.043 | 0.036 | extracted cap_dac and comparator | met | N |
 | The trim's two zero codes apart, LSB (own row trim_zero) | at most 0.01 | 0.0036 | 0.0029 | 0.0045 | extracted cap_dac and comparator | met | N |
 | Offset at the input after calibration, largest of 100 draws, LSB (own row calibrated_offset_model) | at most 0.1 | 0.059 | 0.064 | 0.069 | model, noise estimated | met | N |
-| Offset at the input after calibration, 3 draws, 1 kohm, LSB (own row calibrated_offset) | at most 0.1 | 0.055 | CAL_SS | CAL_FF | extracted core | met | N, O |
+| Offset at the input after calibration, 3 draws, 1 kohm, LSB (own row calibrated_offset) | at most 0.1 | 0.055 | 0.065 | 0.035 | extracted core | met | N, O |
 | The same behind 100 ohm (own row calibrated_offset_low_source) | at most 0.1 | 0.025 | | | extracted core | met | N |
 | The same behind 3.1 kohm (own row calibrated_offset_high_source) | at most 0.1 | 0.015 | | | extracted core | met | N |
 | Offset at -40 and 85 C with the trim found at 27 C, largest of 40 draws, LSB (own row model_drift) | at most 0.25 | 0.272 | | | model | missed on one draw of 40, listed | O |
@@ -405,11 +405,15 @@ input must be still during calibration, and the array ends it in the sampling st
 | Offset at the input after calibration, LSB | tt | ss_1v71_m40C | ff_1v89_85C | Row, limit | Run |
 |---|---|---|---|---|---|
 | Model, largest of 100 draws, comparator noise on | 0.059 | 0.064 | 0.069 | calibrated_offset_model, at most 0.1 | N |
-| Transistors, largest of 3 draws, 1 kohm | 0.055 | CT_SS | CT_FF | calibrated_offset, at most 0.1 | N |
+| Transistors, largest of 3 draws, 1 kohm | 0.055 | 0.065 | 0.035 | calibrated_offset, at most 0.1 | N, O |
 | Transistors, largest of 3 draws, 100 ohm | 0.025 | | | calibrated_offset_low_source, at most 0.1 | N |
 | Transistors, largest of 3 draws, 3.1 kohm | 0.015 | | | calibrated_offset_high_source, at most 0.1 | N |
 | Model, calibrated at 27 C, largest at -40 and 85 C of 40 draws | 0.272 | | | model_drift, at most 0.25, missed on one draw | O |
 | Untrimmed, sigma of the front end over 40 draws (runs B and C) | 0.40 | 0.40 | 0.49 | | |
+
+Run O also calibrated the same three draws at ss_1v71_m40C and ff_1v89_85C behind 100 ohm (at most
+0.045 LSB) and behind 3.1 kohm (at most 0.075 LSB, at ss_1v71_m40C), which CI's rows hold at tt
+only.
 
 The offset at the input is the trip referred to zero input, as the transistor calibration bench
 takes it on a trial that grounds every plate with the input near ground. B7's switch error also
