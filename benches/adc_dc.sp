@@ -7,8 +7,8 @@
 * calibration ahead of the first conversion
 * With calibrate at 1 the controller spends 126 cycles on 63 calibration steps after the reset
 * release, so the inputs and the end of the run move by that much.
-.param lead={calibrate*126*tclk}
-.csparam stop={4.4u+lead}
+.param calibration_time={calibrate*126*tclk}
+.csparam stop={4.4u+calibration_time}
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -53,7 +53,7 @@ vin vin_source 0 pwl(
 + {103*tclk} {63.5*vref/256}
 + {103*tclk+0.5n} {100.5*vref/256}
 + {113*tclk} {100.5*vref/256}
-+ {113*tclk+0.5n} {64.5*vref/256}) td={lead}
++ {113*tclk+0.5n} {64.5*vref/256}) td={calibration_time}
 rin vin_source vin 1k
 
 * calibration request, held for the whole run
