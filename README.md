@@ -11,7 +11,9 @@ res_high_po string drives one more unit to give the three LSBs. The 28 dummy uni
 around the array are joined as top_replica, which the comparator sees on its inverting input. It
 samples vcm through an exact copy of the top-plate gate at the same edge, so the gate's charge
 injection, vcm's noise and the comparator's kickback reach both inputs alike. One conversion
-takes ten cycles of a 30 MHz clock: two to sample and eight bit trials.
+takes ten cycles of a 30 MHz clock: two to sample and eight bit trials. With calibrate high at a
+reset release, the controller first sets an offset trim on top_replica through the column's own
+source (Calibrated mode below).
 
 ```
             vin (via 1 kohm)  vref   vcm                      ibias
@@ -20,6 +22,7 @@ takes ten cycles of a 30 MHz clock: two to sample and eight bit trials.
       |  cap_dac                                |          |  bias   |
       |  16C 8C 4C 2C 1C  1C(sub)   top switch  |          +----+----+
       |  bottom-plate TGs   replica  to vcm     |               | vbn
+      |  offset trim on top_replica  <- trim    |               |
       +--+------------------+------------+------+               |
          | sub              | top        | top_replica   +------+-------+
       +--+------+           +------------)-------------->| comparator   |
@@ -28,8 +31,9 @@ takes ten cycles of a 30 MHz clock: two to sample and eight bit trials.
       +--+------+                                        +------+-------+
          | tap_en[7:0]                                          | comp
       +--+------------------------------------------------------+-------+
-      |  sar_logic (sky130_fd_sc_hd)                                    |
+      |  sar_logic (sky130_fd_sc_hd)                      <- calibrate  |
       |  sample  top_en  ref_en[4:0]  gnd_en[4:0]  sub_en  tap_en[7:0]  |
+      |  strobe_hold  trim[6:0]                                         |
       +------------------------------+-----------------------------------+
                                      | data[7:0], ready
 ```
