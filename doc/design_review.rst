@@ -329,14 +329,15 @@ the column's rails, which come after the changes closed here.
      - The CPU budget was half the real figure.
      - serious
      - Transistor calibration on three draws a corner, statistics from the model.
-     - Fifteen transistor calibrations of about 1.5 minutes each, 40 model drift draws. The
-       fresh-clone ``.ci/run`` took 90 min 7 s (run N); ci_time stays open.
+     - Fifteen transistor calibrations of about 1.5 minutes each (nine in run N) and 40 model
+       drift draws. The fresh-clone ``.ci/run`` took 90 min 7 s (run N), so ci_time stays open.
    * - DR-32
      - A 10 kohm source does not settle a full-scale step in the two sampling cycles.
      - serious
      - The README states the highest source impedance that settles to 0.5 LSB at the slow
        corner.
-     - Open. A full-scale step at that impedance at the slow corner.
+     - source_settling through 3.1 kohm at ss_1v71_m40C, 0.471 LSB (run N). Open for the first
+       conversions after power-down and after calibration.
 
 Fifth review
 ------------
