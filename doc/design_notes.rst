@@ -534,16 +534,16 @@ Calibrated offset read at mid-scale
    referred to zero input as the transistor calibration bench takes it, and the trip at the still
    input is logged beside it.
 
-Draw check too tight away from 27 C
-   In the fresh-clone CI run of 351b245, model_drift stopped on two of its 40 draws at -40 C, where
-   the deck's check found the comparator alone at -9.9922 mV of preamp imbalance against
-   -10.0059 mV in the converter and took it for another mismatch draw. Over the 118 decks of that
-   run the two circuits of one draw parted by up to 0.2 % of the imbalance at -40 C (15.8 uV at
-   11.7 mV), about the operating point's default relative tolerance of 1e-3, while another draw
-   differs by millivolts. The check was widened from 10 uV to 10 uV plus 0.5 % of the imbalance.
-   A hand run of that deck with reltol at 1e-6 brought the two circuits within 1 pV of each other
-   but read another imbalance and offset, whose ratio no longer matched the preamp's gain, so the
-   deck's tolerances were left as they are.
+Draw check that stops two drift draws at -40 C
+   In the fresh-clone CI run of 351b245, model_drift stopped on two of its 40 draws (20 and 32)
+   at -40 C, where the block-parameter deck's check found the comparator alone at -9.9922 mV of
+   preamp imbalance against -10.0059 mV in the converter, outside its 10 uV, and took it for
+   another mismatch draw. Over the 118 decks of that run the two circuits of one draw parted by up
+   to 0.2 % of the imbalance at -40 C (15.8 uV at 11.7 mV), while another draw differs by
+   millivolts. A hand run of that deck with reltol at 1e-6 brought the two circuits within 1 pV of
+   each other but read another imbalance and offset, whose ratio no longer matched the preamp's
+   gain, so the cause is not known. The check is kept at 10 uV, the two draws give no figure, and
+   the case stands in signoff/pending with the row model_drift.
 
 Build
 -----

@@ -32,11 +32,9 @@ FIGURES = (["vref", "vcm", "temp"] + CAPACITORS + ["csub", "ctop", "creplica", "
            + [f"trim_weight{bit}" for bit in TRIM_BITS] + ["release_low", "release_high"])
 
 # The comparator built alone in the deck must hold the converter comparator's mismatch draw. Its
-# preamplifier imbalance at equal inputs differs by millivolts between two draws. Between the two
-# circuits of one draw it differs by a few nV at 27 C, but by up to 0.2 % of itself at -40 C, about
-# the operating point's relative tolerance, so the bound grows with the imbalance.
+# preamplifier imbalance at equal inputs differs by a few nV between the two circuits' loads, and
+# by millivolts between two draws.
 IMBALANCE_TOLERANCE = 10e-6
-IMBALANCE_SHARE = 0.005
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 
@@ -74,7 +72,7 @@ def read_figures(text):
 
 def check_draw(figures):
     converter, alone = figures["imbalance_converter"], figures["imbalance_alone"]
-    if abs(converter - alone) > IMBALANCE_TOLERANCE + IMBALANCE_SHARE * abs(converter):
+    if abs(converter - alone) > IMBALANCE_TOLERANCE:
         raise ParameterError(f"the comparator alone holds another mismatch draw: preamplifier imbalance "
                              f"{alone * 1e3:.4f} mV against {converter * 1e3:.4f} mV in the converter")
 

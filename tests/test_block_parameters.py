@@ -132,19 +132,6 @@ def test_other_draw_of_the_comparator_fails():
         block_parameters.parameters(block_parameters.read_figures(text))
 
 
-def test_same_draw_apart_by_its_operating_point_passes():
-    print("one draw whose two imbalances part by 0.14 % at a large imbalance, as at -40 C")
-    text = replaced(printed(), "imbalance_converter", "imbalance_converter = -10.0059e-3")
-    text = replaced(text, "imbalance_alone", "imbalance_alone = -9.9922e-3")
-    figures = block_parameters.read_figures(text)
-    block_parameters.check_draw(figures)
-
-    # another draw of similar size must still fail
-    text = replaced(text, "imbalance_alone", "imbalance_alone = -9.2e-3")
-    with pytest.raises(block_parameters.ParameterError, match="mismatch draw"):
-        block_parameters.check_draw(block_parameters.read_figures(text))
-
-
 def test_ngspice_error_fails():
     print("a log with a failed measure must fail")
     log = printed() + "\nError: measure  strobe  find(FIND) : out of interval\n"

@@ -78,7 +78,7 @@ commit given.
 | Offset at the input after calibration, 3 draws, 1 kohm, LSB (own row calibrated_offset) | at most 0.1 | 0.055 | 0.065 | 0.035 | extracted core | met | N, O |
 | The same behind 100 ohm (own row calibrated_offset_low_source) | at most 0.1 | 0.025 | | | extracted core | met | N |
 | The same behind 3.1 kohm (own row calibrated_offset_high_source) | at most 0.1 | 0.015 | | | extracted core | met | N |
-| Offset at -40 and 85 C with the trim found at 27 C, largest of 40 draws, LSB (own row model_drift) | at most 0.25 | 0.272 | | | model | missed on one draw of 40, listed | O |
+| Offset at -40 and 85 C with the trim found at 27 C, largest of 40 draws, LSB (own row model_drift) | at most 0.25 | 0.272 | | | model | missed on one draw of 40, and no figure on two draws, listed | N, O |
 | Plate error at the release after a full-scale step through 3.1 kohm, LSB (own row source_settling) | at most 0.5 | | 0.471 | | extracted core | met | N |
 | SAR logic self-checking bench on the model, failed checks (logic_bench) | 0 | 0 | | | RTL and model | met | N |
 | SAR logic reset test (logic_reset) | 0 unknown outputs | 0 | | | RTL | met | N |
@@ -89,10 +89,10 @@ commit given.
 Run N is the fresh-clone CI run of this version's circuits. It met every locked row and every
 own row but two: dac_settling_hot (0.058 LSB, listed), and model_drift, whose bench stopped on two
 of its 40 draws because the block-parameter deck's check that the comparator alone holds the
-converter comparator's mismatch draw was too tight at -40 C (design notes). The check was mended
-and model_drift rerun on its 40 draws (run O), where it read 0.272 LSB on one draw against 0.25
-and stands in signoff/pending. On that draw the front end's own offset moves by about 0.24 LSB
-from 27 to 85 C, while the trim's step does not drift. cap_dac and comparator ended at SIGNOFF PASS, and
+converter comparator's mismatch draw rejected those draws at -40 C (design notes). With that
+check widened for one run (run O), the 40 draws read up to 0.272 LSB against 0.25. On that draw
+the front end's own offset moves by about 0.24 LSB from 27 to 85 C, while the trim's step does not
+drift. The committed deck keeps the check at 10 uV, so both cases stand in signoff/pending. cap_dac and comparator ended at SIGNOFF PASS, and
 the five planted faults were caught. B6 right after a B7 residue of +63.5 LSB still misses
 dac_settling_hot at 85 C on the slow corner, from the preamp's recovery (design notes), so it stands
 in signoff/pending. The comparator benches load comp with the controller's gates that read it
@@ -146,7 +146,7 @@ The estimated noise adds the kT/C of both plates to the comparator's. At ff_1v89
 | K | `bash .ci/run` on a fresh clone with an empty HOME, 37 min 37 s: SIGNOFF OPEN on signoff/adc.toml (dac_settling_hot open), SIGNOFF PASS on signoff/cap_dac.toml and signoff/comparator.toml, 92 pytest cases passed | 2aac64d |
 | T | `make typ`, 20 min 60 s, the same twelve codes, power and strobe differences as run J | f968104 |
 | N | `bash .ci/run` on a fresh clone with an empty HOME, 90 min 7 s: pytest 127 passed; SIGNOFF FAIL on signoff/adc.toml (dac_settling_hot open, and model_drift stopped on two draws by the deck's draw check), SIGNOFF PASS on signoff/cap_dac.toml and signoff/comparator.toml, faults 5 of 5 caught | 351b245 |
-| O | `signoff sim signoff/adc.toml model_drift --corner tt --samples 40` after the draw check was mended, and `signoff sim signoff/adc.toml calibration --corner ss_1v71_m40C,ff_1v89_85C --samples 3` | dcf6162 |
+| O | `signoff sim signoff/adc.toml model_drift --corner tt --samples 40` with the deck's draw check widened to 10 uV plus 0.5 % of the imbalance (not kept), and `signoff sim signoff/adc.toml calibration --corner ss_1v71_m40C,ff_1v89_85C --samples 3` | dcf6162 |
 | P | `make calibrated`, 27 min 36 s beside run N, exit status 1 (Calibrated mode) | 3763df7 |
 | Q | `signoff sim signoff/adc.toml adc_dc --corner tt` on a probe copy of the converter with a zero-volt source in each block's supply, 834 s for the transient | 351b245 |
 
