@@ -60,7 +60,7 @@ commit given.
 | Model against transistors, comparator input at all 96 strobes, LSB at the input (own row strobe_difference) | at most 0.2 | 0.142 | 0.114 | 0.151 | model and extracted core | met | N |
 | The same at the strobes within 4 LSB of the input (own row strobe_difference_near) | at most 0.1 | 0.038 | 0.043 | 0.053 | model and extracted core | met | N |
 | Comparator offset sigma, 40 draws, untrimmed, mV (comparator_offset_sigma) | at most 2 at tt | 0.993 | 1.00 | 1.15 | extracted comparator | met | N, I |
-| Comparator offset sigma, stretch, mV (comparator_offset_sigma_stretch) | at most 1 at tt | 0.993 | 1.003 | 1.15 | extracted comparator | met at tt (stretch); the design's 0.8 mV is not reached (signoff/pending) | N, I |
+| Comparator offset sigma, stretch, mV (comparator_offset_sigma_stretch) | at most 1 at tt | 0.993 | 1.003 | 1.15 | extracted comparator | missed: 0.993 mV on one set of 40 draws and 1.48 mV on another (design notes) | N, I |
 | Systematic offset at the input, no mismatch, trim at zero, LSB (own row offset_at_input) | at most 0.1 | 0.015 | 0.015 | 0.095 | extracted core | met | N |
 | Comparator decision, 1 mV after 200 mV of opposite history, ns (comparator_delay) | at most 5 at ss | 2.04 | 2.93 | | extracted core | met | N, G |
 | Input-dependent sampled error, 0.1 to 0.7 V, LSB (sampled_error) | at most 0.5 | 0.012 | 0.019 | 0.003 | extracted core | met | N |
@@ -156,8 +156,8 @@ the centres of those codes).
 
 The offset sigma is an estimate from 40 draws, and its spread is larger than the stretch row's
 margin. With the same seeds and the comparator placed after the kit cells in the deck, which
-gives each seed another draw, the comparator alone read 1.48 mV at tt (design notes). Read the
-stretch row as met on this set of draws alone.
+gives each seed another draw, the comparator alone read 1.48 mV at tt (design notes). The
+stretch row is not met.
 
 ### Controller and power
 
